@@ -1,0 +1,44 @@
+PYTHON ?= python3
+XSCHEM ?= xschem
+SIGNOFF ?= signoff
+
+SCHEMATICS := $(wildcard cells/*/*.sch)
+NETLISTS := $(addprefix build/netlist/,$(notdir $(SCHEMATICS:.sch=.spice)))
+LAYOUTS := $(wildcard cells/*/layout.py)
+PYFILES := $(shell find posboost -name '*.py')
+
+.PHONY: all install gds netlists test pytest signoff pending clean
+
+all: install gds netlists
+
+install:
+	$(PYTHON) -m pip install --quiet -e .
+
+gds: build/gds/.stamp
+
+build/gds/.stamp: $(LAYOUTS) $(PYFILES)
+	$(PYTHON) -m posboost.build build/gds
+	touch $@
+
+netlists: $(NETLISTS)
+
+.SECONDEXPANSION:
+build/netlist/%.spice: cells/$$*/$$*.sch xschemrc
+	mkdir -p build/netlist
+	$(XSCHEM) -n -s -q -x --rcfile xschemrc --tcl 'set top_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
+	test -s $@
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	$(SIGNOFF) run signoff/posboost.toml
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

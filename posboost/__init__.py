@@ -1,0 +1,1 @@
+"""SKY130 thick-oxide layout primitives and the blocks drawn with them."""
