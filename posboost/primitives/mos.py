@@ -51,7 +51,7 @@ def mos(layout, device, w, l, nf=1, name=None):
     _size("w", w, MIN_WIDTH * nf)
     finger = _size("w / nf", round(w / nf, 6), MIN_WIDTH)
     length = _size("l", l, MIN_LENGTH)
-    check_bin(device, finger / 1000, length / 1000)
+    check_bin(device, w, l, nf)
 
     kind = DEVICES[device]["type"]
     cell = layout.create_cell(name or f"{device}_w{w:g}_l{l:g}_nf{nf}".replace(".", "p"))

@@ -1,0 +1,57 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 340 -430 340 -480 {lab=D1}
+N 160 -480 340 -480 {lab=D1}
+N 160 -400 300 -400 {lab=G1}
+N 340 -370 340 -320 {lab=S1}
+N 160 -320 340 -320 {lab=S1}
+N 340 -400 380 -400 {lab=VSS}
+N 380 -400 380 -240 {lab=VSS}
+N 740 -430 740 -480 {lab=D2}
+N 560 -480 740 -480 {lab=D2}
+N 560 -400 700 -400 {lab=G2}
+N 740 -370 740 -320 {lab=S2}
+N 560 -320 740 -320 {lab=S2}
+N 740 -400 780 -400 {lab=VSS}
+N 780 -400 780 -240 {lab=VSS}
+N 160 -240 380 -240 {lab=VSS}
+N 380 -240 780 -240 {lab=VSS}
+C {iopin.sym} 160 -480 0 1 {name=p1 lab=D1}
+C {iopin.sym} 160 -400 0 1 {name=p2 lab=G1}
+C {iopin.sym} 160 -320 0 1 {name=p3 lab=S1}
+C {iopin.sym} 560 -480 0 1 {name=p4 lab=D2}
+C {iopin.sym} 560 -400 0 1 {name=p5 lab=G2}
+C {iopin.sym} 560 -320 0 1 {name=p6 lab=S2}
+C {iopin.sym} 160 -240 0 1 {name=p7 lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 320 -400 0 0 {name=M1
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 720 -400 0 0 {name=M2
+W=8
+L=0.9
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_03v3_nvt
+spiceprefix=X
+}

@@ -1,0 +1,60 @@
+"""Placing drawn primitives in a cell, and the pieces every block needs around them."""
+
+import klayout.db as db
+
+from ..tech import LAYERS, RULES
+from . import Drawn
+from .rings import RING_WIDTH, nwell_ring, ptap_ring
+from .route import pin, rect
+
+BODY_LAYERS = ("diff", "tap", "poly", "li", "met1", "met2", "met3", "met4", "capm")
+
+
+def body(cell, trans=db.Trans()):
+    """Bounding box of what a device draws, without implants, wells and markers."""
+    box = db.Box()
+    layout = cell.layout()
+    for name in BODY_LAYERS:
+        index = layout.find_layer(*LAYERS[name])
+        if index is not None:
+            box += cell.bbox_per_layer(index)
+    return box.transformed(trans)
+
+
+def place(top, drawn, x, y, mirror=False):
+    """Put drawn so that its body's lower left corner lands on (x, y)."""
+    trans = db.Trans(0, mirror, 0, 0)
+    box = body(drawn.cell, trans)
+    trans = db.Trans(0, mirror, x - box.left, y - box.bottom)
+    top.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
+    return trans
+
+
+def port(top, drawn, trans, name, net):
+    metal, box = drawn.port(name, trans)
+    return pin(top, metal, box, net)
+
+
+def guard(top, inner, net="VSS", margin=400):
+    """A p-tap ring round inner, grown by margin, with its net pinned on the lower side."""
+    inner = inner.enlarged(margin, margin)
+    inner = db.Box(inner.left // 5 * 5, inner.bottom // 5 * 5, -(-inner.right // 5) * 5, -(-inner.top // 5) * 5)
+    ring = ptap_ring(top.layout(), inner, f"{top.name}_ptap_ring")
+    top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
+    metal, side = ring.port("ring")
+    pin(top, metal, side, net)
+    return ring
+
+
+def well(top, inner, net, margin=400):
+    """An n-well ring round inner, grown by margin, its tap pinned or labelled as net."""
+    inner = inner.enlarged(margin, margin)
+    inner = db.Box(inner.left // 5 * 5, inner.bottom // 5 * 5, -(-inner.right // 5) * 5, -(-inner.top // 5) * 5)
+    ring = nwell_ring(top.layout(), inner, f"{top.name}_nwell_ring_{net.lower()}")
+    top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
+    return ring
+
+
+def cover(top, layer_name, box):
+    """One marker shape over box, so that the pieces below merge into a single region."""
+    return rect(top, layer_name, db.Box(box.left // 5 * 5, box.bottom // 5 * 5, -(-box.right // 5) * 5, -(-box.top // 5) * 5))
