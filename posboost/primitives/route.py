@@ -88,3 +88,27 @@ def pin(cell, metal, box, net):
 def label(cell, metal, point, net):
     """A net name without a pin, for nets that a bench probes."""
     cell.shapes(layer(cell, metal + ".label")).insert(db.Text(net, db.Trans(point.x // GRID * GRID, point.y // GRID * GRID)))
+
+
+def square(x, y, side):
+    """A side x side box centred on (x, y), snapped to the grid."""
+    half = side // 2
+    x0, y0 = (x - half) // GRID * GRID, (y - half) // GRID * GRID
+    return db.Box(x0, y0, x0 + -(-side // GRID) * GRID, y0 + -(-side // GRID) * GRID)
+
+
+def riser(cell, x, y_from, y_to, start="met1", end="met3", width=300):
+    """A metal2 riser at x from a via on start at y_from up to a via on end at y_to."""
+    bottom = square(x, y_from, minimum_stack("met1", "met2"))
+    if start == "met1":
+        rect(cell, "met1", bottom)
+        stack(cell, "met1", "met2", bottom)
+    else:
+        raise ValueError(f"a riser starts on met1, not {start}")
+    top = square(x, y_to, minimum_stack("met2", end))
+    rect(cell, "met2", top)
+    stack(cell, "met2", end, top)
+    low, high = sorted((y_from, y_to))
+    half = width // 2 // GRID * GRID
+    rect(cell, "met2", db.Box(x - half, low // GRID * GRID, x + half, -(-high // GRID) * GRID))
+    return top

@@ -1,0 +1,137 @@
+import klayout.db as db
+
+from posboost.primitives.mim import cap_mim_m3_1
+from posboost.primitives.mos import nfet_g5v0d10v5, pfet_g5v0d10v5
+from posboost.primitives.place import body, cover, guard, place, well
+from posboost.primitives.route import label, pin, rect, riser, square, stack
+from posboost.tech import RULES
+
+GAP = 1200                # between devices in a row
+WELL_MARGIN = 400         # device body to its n-well ring
+WELL_SPACE = RULES["nwell.8"] + 500
+TRACK = 500               # metal3 track width
+TRACK_PITCH = 1000
+CAPM_TO_TRACK = 1800      # capm.11 asks 1.34 um from capm to other metal3
+RISER_PITCH = 600
+
+# metal3 tracks above the devices, bottom to top; WA and WB share the lowest one
+TRACKS = ["WELL", "VDD", "VPP", "FB", "FA"]
+
+
+def riser_x(drawn, trans, name):
+    """Where the riser of a port stands: the gate pad's centre, the drain bus's centre, the last source strip."""
+    metal, box = drawn.port(name, trans)
+    if name == "S":
+        return box.right - 115, box.center().y
+    return box.center().x // 5 * 5, box.center().y
+
+
+def row(top, devices, x, y):
+    placed = []
+    for drawn in devices:
+        trans = place(top, drawn, x, y)
+        placed.append((drawn, trans))
+        x = body(drawn.cell, trans).right + GAP
+    return placed
+
+
+def build(layout):
+    top = layout.create_cell("pump_doubler")
+    output = {side: pfet_g5v0d10v5(layout, 4, 0.5, 2, name=f"mp_{side}") for side in "AB"}
+    switch = {name: pfet_g5v0d10v5(layout, 1, 0.5, 1, name=f"mb_{name}") for name in ("1", "2", "3", "4")}
+    charge = {side: nfet_g5v0d10v5(layout, 4, 0.5, 2, name=f"mn_{side}") for side in "12"}
+    flying = cap_mim_m3_1(layout, 10, 10, name="cf")
+
+    # terminals of each device: (drawn, trans) -> {port: net}
+    nets = []
+
+    # two n-wells, each with its output pFET and bulk switch
+    x = 0
+    wells = {}
+    for side, pair, fly, other in (("A", ("1", "2"), "FA", "FB"), ("B", ("3", "4"), "FB", "FA")):
+        placed = row(top, [output[side], switch[pair[0]], switch[pair[1]]], x, 0)
+        group = db.Box()
+        for drawn, trans in placed:
+            group += body(drawn.cell, trans)
+        ring = well(top, group, "W" + side, WELL_MARGIN)
+        wells[side] = ring
+        (mp, mp_t), (b1, b1_t), (b2, b2_t) = placed
+        nets += [(mp, mp_t, {"S": fly, "G": other, "D": "VPP"}),
+                 (b1, b1_t, {"S": fly, "G": "VPP", "D": "W" + side}),
+                 (b2, b2_t, {"S": "VPP", "G": fly, "D": "W" + side})]
+        x = ring.port("well")[1].right + WELL_SPACE + WELL_MARGIN + 290 + RULES["difftap.19"]
+
+    # cross-coupled nFETs in the substrate
+    x = wells["B"].port("well")[1].right + 1500
+    placed = row(top, [charge["1"], charge["2"]], x, 0)
+    nets += [(placed[0][0], placed[0][1], {"S": "VDD", "G": "FB", "D": "FA"}),
+             (placed[1][0], placed[1][1], {"S": "VDD", "G": "FA", "D": "FB"})]
+
+    # metal3 tracks
+    devices = body(top)
+    for ring in wells.values():
+        devices += ring.port("outer")[1]
+    base = devices.top + 1000
+    track_y = {name: base + index * TRACK_PITCH for index, name in enumerate(TRACKS)}
+    left, right = devices.left, devices.right
+
+    # risers from every device terminal, and from each well ring
+    risers = []
+    for drawn, trans, ports in nets:
+        for name, net in ports.items():
+            x, y = riser_x(drawn, trans, name)
+            risers.append((x, y, net))
+    for side, ring in wells.items():
+        side_box = ring.port("ring")[1]
+        _, outer = ring.port("outer")
+        # the ring's top side, between the output pFET and the first bulk switch
+        mp_box = body(output[side].cell, [t for d, t, p in nets if d is output[side]][0])
+        x = (mp_box.right + GAP // 2) // 5 * 5
+        risers.append((x, outer.top - 145, "W" + side))
+    xs = sorted(x for x, _, _ in risers)
+    for a, b in zip(xs, xs[1:]):
+        if b - a < RISER_PITCH:
+            raise ValueError(f"risers at x = {a} and {b} nm are closer than {RISER_PITCH} nm")
+
+    spans = {}
+    for x, y, net in risers:
+        track = "WELL" if net in ("WA", "WB") else net
+        riser(top, x, y, track_y[track])
+        spans.setdefault(net, []).append(x)
+
+    # tracks: each runs over its own risers; the flying nodes also reach their capacitors
+    half = TRACK // 2
+    capacitor_x = {}
+    capm_width = 10000
+    c1_left = left + 2000
+    c2_left = c1_left + capm_width + 2 * 140 + 600 + 2500
+    capacitor_x["FA"] = c1_left + capm_width // 2
+    capacitor_x["FB"] = c2_left + capm_width // 2
+    for net, xs in spans.items():
+        track = "WELL" if net in ("WA", "WB") else net
+        y = track_y[track]
+        reach = xs + ([capacitor_x[net]] if net in capacitor_x else [])
+        box = db.Box(min(reach) - 250, y - half, max(reach) + 250, y + half)
+        rect(top, "met3", box)
+        if net in ("VDD", "VPP"):
+            pin(top, "met3", db.Box(box.left, box.bottom, box.left + 1000, box.top), net)
+        else:
+            label(top, "met3", db.Point(box.left + 500, y), net)
+
+    # flying capacitors above the tracks; the second is mirrored so both bottom-plate tabs face outwards
+    capm_bottom = track_y[TRACKS[-1]] + half + CAPM_TO_TRACK
+    first = db.Trans(c1_left, capm_bottom)
+    second = db.Trans(db.Trans.M90, c2_left + capm_width, capm_bottom)
+    for trans, net, clock in ((first, "FA", "CLK"), (second, "FB", "CLKB")):
+        top.insert(db.CellInstArray(flying.cell.cell_index(), trans))
+        _, capm = flying.port("T", trans)
+        x = capacitor_x[net]
+        y = track_y[net]
+        rect(top, "met4", db.Box(x - 500, y - half, x + 500, capm.bottom))
+        stack(top, "met3", "met4", square(x, y, TRACK))
+        metal, tab = flying.port("B", trans)
+        pin(top, metal, tab, clock)
+
+    guard(top, body(top), margin=800)
+    cover(top, "hvi", top.bbox().enlarged(180, 180))
+    return top
