@@ -99,7 +99,7 @@ def mos(layout, device, w, l, nf=1, name=None):
     for box in licons + [pad_contact]:
         rect(cell, "licon", box)
     gate_li = rect(cell, "li", db.Box(head_left + RULES["licon.8"] - RULES["li.5"], contact_y, strap.right - RULES["licon.8"], contact_y + RULES["licon.1"]))
-    rect(cell, "npc", db.Box(strap.left - 50, contact_y - RULES["licon.15"], strap.right + 50, contact_y + RULES["licon.1"] + RULES["licon.15"]))
+    rect(cell, "npc", db.Box(pad_contact.left - RULES["licon.15"], contact_y - RULES["licon.15"], strap.right + 50, contact_y + RULES["licon.1"] + RULES["licon.15"]))
     rect(cell, "mcon", pad_contact)
     gate_pad = rect(cell, "met1", db.Box(pad_contact.left - RULES["met1.5"], pad_contact.bottom - RULES["met1.5"],
                                          pad_contact.right + RULES["met1.5"], pad_contact.top + RULES["met1.5"]))
