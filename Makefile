@@ -7,7 +7,7 @@ NETLISTS := $(addprefix build/netlist/,$(notdir $(SCHEMATICS:.sch=.spice)))
 LAYOUTS := $(wildcard cells/*/layout.py)
 PYFILES := $(shell find posboost -name '*.py')
 
-.PHONY: all install gds netlists test pytest signoff pending clean
+.PHONY: all install gds netlists test pytest signoff clean
 
 all: install gds netlists
 
@@ -28,17 +28,20 @@ build/netlist/%.spice: cells/$$*/$$*.sch xschemrc
 	$(XSCHEM) -n -s -q -x --rcfile xschemrc --tcl 'set top_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
 	test -s $@
 
-test: pytest signoff pending
+# pending is printed whatever the verdict, and the target fails if pytest or signoff did
+test:
+	status=0; \
+	$(PYTHON) -m pytest -q || status=1; \
+	$(SIGNOFF) run signoff/posboost.toml || status=1; \
+	echo "open items (signoff/pending):"; \
+	cat signoff/pending || status=1; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q
 
 signoff:
 	$(SIGNOFF) run signoff/posboost.toml
-
-pending:
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
 
 clean:
 	rm -rf build

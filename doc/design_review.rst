@@ -1,0 +1,134 @@
+Design review
+=============
+
+The architecture was reviewed before design work started. The design review
+raised eleven findings (R1 to R11), and the architecture carries a fix for
+each. The table gives what the design does about each finding and the test,
+run or check that covers it. Where the covering part is not built yet, the
+part is named and stands in ``signoff/pending`` until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 40 35
+
+   * - id
+     - finding
+     - what the design does
+     - covered by
+   * - R1
+     - ``ls_pfet_shrunk`` could not fail ``stored_one``
+     - The fault shrinks the level-shifting driver's output pFET, the only
+       pull-up of the word line, to a tabled long-channel size. One run
+       chooses the size by showing the word line below 4.3 V at 20 ns.
+     - The ``ls_pfet_shrunk`` fault and its sizing run, with ``wl_driver``
+       and the ``write`` bench (not built yet).
+   * - R2
+     - Native equaliser in ``dram_pre`` leaks with PRE low
+     - All ``dram_pre`` devices are ``nfet_g5v0d10v5``. The native
+       ``nfet_03v3_nvt`` is used only where a tail current sets its current.
+     - ``stored_one`` in the ``write`` bench, and a ``dram_pre`` leakage case
+       in the ``sense`` bench (not built yet).
+   * - R3
+     - Ripple budget ignored whole edges
+     - Two interleaved doublers with two 0.2 pF flying capacitors each, a
+       synchronous stop that launches no extra edge, a loop delay under 5 ns
+       at ff_3v6, and a ripple budget counted in whole edges.
+     - The ``doubler`` bench prints the step per edge beside the hand figure
+       (``signoff sim``, gates nothing). ``vpp_ripple`` at ff_3v6 and the
+       loop-delay figure of ``pump_load`` (not built yet).
+   * - R4
+     - A non-overlap gap drains VPP into the flying nodes
+     - The two bottom plates of a doubler are driven with complementary
+       edges that cross near mid-rail, so both are never low together.
+     - The edge-dip figure of ``pump_load`` at ff_3v6 and ``vpp_noise_min``
+       at ss_3v0, with ``pump_clk`` (not built yet).
+   * - R5
+     - A smooth Verilog-A model misses the ripple
+     - A charge-packet model with the measured loop delay, the edge in
+       flight completing after a stop, and the same switched word-line load.
+       ``pump_load`` is a command bench, because only those get the corner's
+       process.
+     - ``model_vpp_error`` and ``model_ripple_error`` at every corner, with
+       the Verilog-A model and ``pump_load`` (not built yet).
+   * - R6
+     - CI budget overran 60 minutes
+     - The pump benches are split into start-up, load and idle, the load
+       bench starts from a regulated state, and the Monte Carlo runs at one
+       typical corner. The budget is 52 minutes, and a bench is shortened
+       when the projection passes 50.
+     - ``doc/budget.rst``, filled in on each spec bench's first landing (not
+       built yet).
+   * - R7
+     - The read-signal sizing left out the word-line kick
+     - The hand model carries the kick term. Cs is sized on the '0' read at
+       VPP = 5.4 V and the worst corner, with a dummy word line on the
+       reference side as the fallback.
+     - ``read_signal`` and ``read_signal_corners``, with the ``sense`` bench
+       and ``dram_column`` (not built yet). The kick case in
+       ``doc/hand_analysis.rst`` comes with the hand analysis (another issue).
+   * - R8
+     - Default gmin hides the retention leakage
+     - The retention deck sets gmin to 1e-18 S or less. Cs of about 12 fF is
+       sized for 100 ms.
+     - The ``retention`` bench (not built yet) and its hand check in the hand
+       analysis (another issue).
+   * - R9
+     - A quartered MIM falls under capm.1
+     - Cs is at least about 9.3 fF, so its quarter is still a legal MIM.
+     - The ``mim_quartered`` fault (not built yet). Note that
+       ``cap_mim_m3_1`` already refuses a side under 1.0 um, so an illegal
+       quarter would stop the build instead of failing ``read_signal``.
+   * - R10
+     - The thick-oxide diffusion spacing binds nowhere
+     - ``prim_hv_diff_spacing`` places two thick-oxide diffusions at exactly
+       0.30 um (difftap.15a). Magic's full rules check it, and the KLayout
+       deck checks only difftap.3 (0.27 um).
+     - ``drc`` of ``prim_hv_diff_spacing`` under ``signoff run``, and the
+       ``hv_diff_spacing_cut`` fault (fails ``drc``).
+   * - R11
+     - Minor items
+     - A dummy gate on BLB matches the read buffer's load on BL. SAE fires
+       during a write so that the latch restores a full '1'. The bulk switch
+       is sized for 0.6 to 0.9 V of headroom at 3.0 V. ``bl_wl_short`` is
+       placed where no shield runs. ``pump_start`` runs to 7 us. A measure
+       that finds no crossing prints a failing value. ``pump_idle`` spans
+       whole refresh bursts. ``latch_offset`` is printed signed and model
+       errors as magnitudes. ``read_signal_corners`` judges the extreme
+       corners.
+     - The ``doubler`` bench prints the output well's forward bias
+       (``fwd_bias_v``, below 0.3 V at ss_3v0, ``signoff sim`` only). The
+       rest waits for ``dram_rd``, ``dram_wd``, ``dram_tile`` and the
+       ``write``, ``sense``, ``pump_start``, ``pump_load`` and ``pump_idle``
+       benches, and for the ``bl_wl_short`` fault (not built yet).
+
+Second review
+-------------
+
+A second review of the architecture (issue 5) raised four cases. The rules
+they call for are stated as requirements in ``doc/parts.rst``, where the parts
+that will carry them are described.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 15 40
+
+   * - case
+     - status
+     - what was done
+   * - The read signal is measured without the word-line driver's delay
+       (WL rises 8 ns after WLEN at the pump port).
+     - not built yet
+     - The sense bench and ``dram_column`` must drive the word line from the
+       extracted driver or its waveform.
+   * - The pump regulator has no Monte Carlo.
+     - not built yet
+     - ``pump_reg`` must come with ``reg_trip``, mismatch samples of the
+       extracted regulator's trip points.
+   * - ``make crossings`` runs only the shortest bench of each block.
+     - not built yet
+     - ``make crossings`` must run ``pump_start``, ``pump_load``, ``write``,
+       ``sense`` and ``pattern``.
+   * - Restore after a read has no minimum times.
+     - not built yet
+     - The tile timing must state three minimum times, and the pattern bench
+       must read each word twice.

@@ -1,0 +1,105 @@
+Parts to come
+=============
+
+The parts on this page are not built yet. Each is described with the
+requirements it must meet when it lands, and stands in ``signoff/pending``
+until then.
+
+Tile timing
+-----------
+
+A read cycle runs PRE high (bit lines equalised at VDD/2), PRE low, WLEN high
+with the row address, charge sharing, SAE high (latch and restore), WLEN low,
+SAE low and PRE high. A write cycle drives DIN onto the pair while WE is high,
+fires SAE so that the latch restores full levels, and keeps the word line high
+for 20 ns.
+
+The word line rises about 8 ns after WLEN at the pump's port, because of the
+word-line driver's delay. The 8 ns of charge sharing is counted from the word
+line's rise at the tile, not from WLEN.
+
+Restore after a read must be given time to finish. The tile's timing table
+states a minimum for each of the intervals below, set from the extracted
+``dram_column`` when it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - interval
+     - reason for the minimum
+   * - SAE high to WLEN low
+     - The latch must restore the cell's full level through the pass device
+       before the word line falls.
+   * - WLEN low to SAE low
+     - The cell must be isolated before the latch releases the bit lines.
+   * - SAE low to PRE high
+     - The latch must be off before the equaliser joins the pair.
+
+dram_column
+-----------
+
+``dram_column`` is one column pair of the tile with its eight cells, its
+dummies and the same ``dram_pre``, ``dram_sa``, ``dram_wd`` and ``dram_rd``,
+drawn from the same leaf cells. Its dummy neighbours keep its bit-line
+capacitance within 10% of the tile's, and the tile and column extractions are
+compared once at tt.
+
+The column has no word-line driver. Its word lines must be driven by the
+extracted ``wl_driver`` from WLEN, or by that driver's waveform recorded at
+the same VPP and load. An ideal word-line step that rises at WLEN is not
+allowed, because it leaves out the driver's delay.
+
+Sense bench
+-----------
+
+The ``sense`` bench runs on ``dram_column``. It writes a '1' at VPP = 4.8 V and
+reads it, writes a '0' and reads it at VPP = 5.4 V, and then finds the latch
+offset by a binary search of a differential step. It prints ``dvbl_v`` (the
+smaller of the two reads) and ``offset_v`` (signed). A further case measures
+the leakage of ``dram_pre`` with PRE low.
+
+The bench must drive the word line as ``dram_column`` requires, from the
+extracted ``wl_driver`` or its recorded waveform, with SAE timed from WLEN as in
+the tile timing. The run that recorded a waveform is named in the bench.
+
+Pattern bench
+-------------
+
+The ``pattern`` bench runs ``vpp_pump`` and ``dram_tile`` together, with the
+pump regulating from VPP = 5.1 V. It makes 16 write and read cycles on words 0
+and 7 with 0x55, 0xAA, 0xFF and 0x00, and prints ``bit_errors`` and
+``bits_checked``.
+
+Control edges must be placed at the minimum times of the tile timing. Every
+word must be read twice after it is written, and both reads are compared and
+counted in ``bits_checked``, so that a read whose restore was cut short shows
+as an error on the second read.
+
+pump_reg
+--------
+
+``pump_reg`` holds the divider from VPP and the hysteretic comparator against
+VREF, and its output is PUMP_ON. The divider has four equal legs of
+diode-connected ``pfet_g5v0d10v5``, and the comparator has an
+``nfet_03v3_nvt`` input pair with cross-coupled pFET loads.
+
+``pump_reg`` must come with a bench ``reg_trip`` that forces VPP on the
+extracted regulator with a slow ramp up and down, and prints the upper and
+lower trip points referred to VPP. It runs with mismatch samples at the
+typical corner. Every sample must meet three conditions:
+
+- The lower trip point, less the droop of one word-line rise, is above 4.8 V.
+- The upper trip point, plus two edges and the measured edge dip, is below
+  5.4 V.
+- The hysteresis, plus two edges, one word-line droop and the edge dip, is
+  within the 0.15 V ripple row.
+
+Crossings
+---------
+
+``make crossings`` runs ``pump_start``, ``pump_load``, ``write``, ``sense`` and
+``pattern`` at the crossings that the operating range allows: ss at -40 C, ff
+at 85 C and 3.0 V, sf and fs, and passives against transistors (ss with low
+resistors and capacitors, ff with high). The results are written to
+``doc/crossings.rst``. The target is not part of ``make test``.
