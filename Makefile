@@ -25,7 +25,7 @@ netlists: $(NETLISTS)
 .SECONDEXPANSION:
 build/netlist/%.spice: cells/$$*/$$*.sch xschemrc
 	mkdir -p build/netlist
-	$(XSCHEM) -n -s -q -x --rcfile xschemrc --tcl 'set top_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
+	$(XSCHEM) -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
 	test -s $@
 
 # pending is printed whatever the verdict, and the target fails if pytest or signoff did

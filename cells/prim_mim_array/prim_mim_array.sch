@@ -22,31 +22,31 @@ N 440 -320 560 -320 {lab=B}
 N 560 -320 680 -320 {lab=B}
 N 320 -190 320 -240 {lab=VSS}
 N 320 -130 320 -80 {lab=VSS}
-N 320 50 320 -80 {lab=VSS}
-N 320 110 320 160 {lab=VSS}
+N 320 -30 320 -80 {lab=VSS}
+N 320 30 320 80 {lab=VSS}
 N 440 -190 440 -240 {lab=VSS}
 N 440 -130 440 -80 {lab=VSS}
-N 440 50 440 -80 {lab=VSS}
-N 440 110 440 160 {lab=VSS}
+N 440 -30 440 -80 {lab=VSS}
+N 440 30 440 80 {lab=VSS}
 N 560 -190 560 -240 {lab=VSS}
 N 560 -130 560 -80 {lab=VSS}
-N 560 50 560 -80 {lab=VSS}
-N 560 110 560 160 {lab=VSS}
+N 560 -30 560 -80 {lab=VSS}
+N 560 30 560 80 {lab=VSS}
 N 680 -190 680 -240 {lab=VSS}
 N 680 -130 680 -80 {lab=VSS}
-N 680 50 680 -80 {lab=VSS}
-N 680 110 680 160 {lab=VSS}
+N 680 -30 680 -80 {lab=VSS}
+N 680 30 680 80 {lab=VSS}
 N 800 -190 800 -240 {lab=VSS}
 N 800 -130 800 -80 {lab=VSS}
-N 800 50 800 -80 {lab=VSS}
-N 800 110 800 160 {lab=VSS}
+N 800 -30 800 -80 {lab=VSS}
+N 800 30 800 80 {lab=VSS}
 N 920 -190 920 -240 {lab=VSS}
 N 920 -130 920 -80 {lab=VSS}
-N 920 50 920 -80 {lab=VSS}
-N 920 110 920 160 {lab=VSS}
+N 920 -30 920 -80 {lab=VSS}
+N 920 30 920 80 {lab=VSS}
 N 160 -240 240 -240 {lab=VSS}
 N 240 -240 240 -80 {lab=VSS}
-N 240 -80 240 160 {lab=VSS}
+N 240 -80 240 80 {lab=VSS}
 N 240 -240 320 -240 {lab=VSS}
 N 320 -240 440 -240 {lab=VSS}
 N 440 -240 560 -240 {lab=VSS}
@@ -59,12 +59,12 @@ N 440 -80 560 -80 {lab=VSS}
 N 560 -80 680 -80 {lab=VSS}
 N 680 -80 800 -80 {lab=VSS}
 N 800 -80 920 -80 {lab=VSS}
-N 240 160 320 160 {lab=VSS}
-N 320 160 440 160 {lab=VSS}
-N 440 160 560 160 {lab=VSS}
-N 560 160 680 160 {lab=VSS}
-N 680 160 800 160 {lab=VSS}
-N 800 160 920 160 {lab=VSS}
+N 240 80 320 80 {lab=VSS}
+N 320 80 440 80 {lab=VSS}
+N 440 80 560 80 {lab=VSS}
+N 560 80 680 80 {lab=VSS}
+N 680 80 800 80 {lab=VSS}
+N 800 80 920 80 {lab=VSS}
 C {iopin.sym} 160 -480 0 1 {name=p1 lab=T}
 C {iopin.sym} 160 -320 0 1 {name=p2 lab=B}
 C {iopin.sym} 160 -240 0 1 {name=p3 lab=VSS}
@@ -78,9 +78,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -160 0 0 {name=C7 model=cap_mim_m3_1 W=5 L
 C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -160 0 0 {name=C8 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -160 0 0 {name=C9 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -160 0 0 {name=C10 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 80 0 0 {name=C11 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 80 0 0 {name=C12 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 80 0 0 {name=C13 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 80 0 0 {name=C14 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 80 0 0 {name=C15 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 80 0 0 {name=C16 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 0 0 0 {name=C11 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 0 0 0 {name=C12 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 0 0 0 {name=C13 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 0 0 0 {name=C14 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C15 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 0 0 0 {name=C16 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}

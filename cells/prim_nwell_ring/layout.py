@@ -1,12 +1,16 @@
-import klayout.db as db
-
-from posboost.primitives.place import cover, guard, well
+from posboost.primitives.mos import pfet_g5v0d10v5
+from posboost.primitives.place import body, cover, guard, place, port, well
 from posboost.primitives.route import pin
 
 
 def build(layout):
+    """An n-well ring as the body tie of the one pFET in its well, inside a p-tap ring."""
     top = layout.create_cell("prim_nwell_ring")
-    ring = well(top, db.Box(0, 0, 3000, 2000), "VNW", margin=0)
+    device = pfet_g5v0d10v5(layout, 0.42, 0.5, 1)
+    trans = place(top, device, 0, 0)
+    for name in "DGS":
+        port(top, device, trans, name, name)
+    ring = well(top, body(top), "VNW")
     metal, side = ring.port("ring")
     pin(top, metal, side, "VNW")
     guard(top, top.bbox(), margin=800)
