@@ -37,7 +37,7 @@ def row(top, devices, x, y):
 
 def build(layout):
     top = layout.create_cell("pump_doubler")
-    output = {side: pfet_g5v0d10v5(layout, 4, 0.5, 2, name=f"mp_{side}") for side in "AB"}
+    output = {side: pfet_g5v0d10v5(layout, 6, 0.5, 2, name=f"mp_{side}") for side in "AB"}
     switch = {name: pfet_g5v0d10v5(layout, 1, 0.5, 1, name=f"mb_{name}") for name in ("1", "2", "3", "4")}
     charge = {side: nfet_g5v0d10v5(layout, 4, 0.5, 2, name=f"mn_{side}") for side in "12"}
     flying = cap_mim_m3_1(layout, 10, 10, name="cf")

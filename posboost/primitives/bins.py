@@ -9,9 +9,9 @@ import math
 
 from ..tech import DBU_UM, GRID
 
-# W=20 L=0.5 nf=4 nfet_g5v0d10v5 is left out on purpose. Without hsa it bins on the total width into
-# nhv_model.14, which stops ngspice with "Pclm is not positive".
-# nfet_03v3_nvt has no bin at L=1, because the kit's bins stop at L=0.908.
+# W=20 L=0.5 nf=4 nfet_g5v0d10v5 (nhv_model.14) and W=4 L=0.5 nf=2 pfet_g5v0d10v5 (tt and ff) are left out.
+# Without hsa ngspice bins them on the total width and stops with "Pclm is not positive".
+# nfet_03v3_nvt has no L=1 size because the kit's bins stop at L=0.908.
 TABLE = (
     ("nfet_g5v0d10v5", 0.42, 0.5, 1),
     ("nfet_g5v0d10v5", 1, 0.5, 1),
@@ -28,7 +28,7 @@ TABLE = (
     ("pfet_g5v0d10v5", 0.42, 0.5, 1),
     ("pfet_g5v0d10v5", 1, 0.5, 1),
     ("pfet_g5v0d10v5", 2, 0.5, 1),
-    ("pfet_g5v0d10v5", 4, 0.5, 2),
+    ("pfet_g5v0d10v5", 6, 0.5, 2),
     ("pfet_g5v0d10v5", 0.42, 1, 1),
     ("pfet_g5v0d10v5", 1, 1, 1),
     ("pfet_g5v0d10v5", 2, 1, 1),
