@@ -14,8 +14,9 @@ TRACK_PITCH = 1000
 CAPM_TO_TRACK = 1800      # capm.11 asks 1.34 um from capm to other metal3
 RISER_PITCH = 600
 
-# metal3 tracks above the devices, bottom to top; WA and WB share the lowest one
-TRACKS = ["WELL", "VDD", "VPP", "FB", "FA"]
+# metal3 tracks above the devices, bottom to top; WA and WB share the lowest one, and VDD and VPP
+# run between the flying nodes so that they do not couple to each other
+TRACKS = ["WELL", "FB", "VDD", "VPP", "FA"]
 
 
 def riser_x(drawn, trans, name):
