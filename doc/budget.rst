@@ -12,54 +12,40 @@ Doubler
 The ``doubler`` bench is one transient of 1 us with four ``pump_doubler``
 instances, two free-running and two clamped.
 
-.. list-table:: CPU time per corner, in seconds
+.. list-table:: CPU time per corner on the extracted netlist, in seconds
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 25 25 25
 
    * - corner
-     - extracted, analysis
-     - extracted, total
-     - schematic, analysis
-     - schematic, total
+     - analysis
+     - total
    * - tt_3v0
-     - 1.56
-     - 1.86
-     - 0.77
+     - 1.07
      - 1.52
    * - tt_3v6
-     - 1.24
-     - 1.52
-     - 0.72
-     - 1.56
+     - 1.08
+     - 1.39
    * - ss_3v0
-     - 1.60
-     - 2.04
-     - 0.71
+     - 1.17
      - 1.52
    * - ss_3v6
-     - 1.62
-     - 1.90
-     - 0.76
-     - 1.59
+     - 1.06
+     - 1.51
    * - ff_3v0
-     - 1.31
-     - 1.66
-     - 0.77
-     - 1.58
+     - 1.08
+     - 1.44
    * - ff_3v6
+     - 1.14
      - 1.46
-     - 1.80
-     - 0.77
-     - 1.57
 
-The slowest corner is ss_3v0 on the extracted netlist, at 2.04 s. The six
-corners take 10.8 s together, about 0.2 CPU-minutes, which leaves the
-projected CI total unchanged.
+The slowest corner is ss_3v0 at 1.17 s of analysis and 1.52 s in all. The six
+corners take under 10 s together, about 0.15 CPU-minutes, which leaves the
+projected CI total unchanged. The bench gates nothing, so ``signoff run`` does
+not run it and CI spends no time on it apart from the single corner that
+``tests/test_doubler.py`` runs.
 
-The times are ngspice's "Total analysis time" and "Total elapsed time" lines
-in ``build/signoff/posboost.sim.doubler/spec/doubler/CORNER/run.log``, from
-``signoff sim signoff/posboost.toml doubler`` and the same command with
-``--schematic``, at commit c2bb9da. Every ngspice run has one thread, and
-signoff ran the six corners side by side on an 8-core machine, so the totals
-include some contention. A sequential rerun of the extracted decks under
-``/usr/bin/time`` took 1.25 to 1.43 s of CPU per corner.
+The times are ngspice's "Total analysis time" and "Total elapsed time" lines in
+``build/signoff/posboost.sim.doubler/spec/doubler/CORNER/run.log``, from
+``signoff sim signoff/posboost.toml doubler`` at commit 5d2b12c. Every ngspice
+run has one thread, and signoff ran the six corners side by side on an 8-core
+machine, so the totals include some contention.

@@ -96,7 +96,9 @@ part is named and stands in ``signoff/pending`` until it lands.
        errors as magnitudes. ``read_signal_corners`` judges the extreme
        corners.
      - The ``doubler`` bench prints the output well's forward bias
-       (``fwd_bias_v``, below 0.3 V at ss_3v0, ``signoff sim`` only). The
+       (``fwd_bias_v``, ``signoff sim`` only): 0.05 V at ss_3v0, under the
+       0.3 V bound, but 0.57 to 0.70 V at the 3.6 V corners, which stays open
+       in ``signoff/pending`` until ``pump_clk`` sets the edge rate. The
        rest waits for ``dram_rd``, ``dram_wd``, ``dram_tile`` and the
        ``write``, ``sense``, ``pump_start``, ``pump_load`` and ``pump_idle``
        benches, and for the ``bl_wl_short`` fault (not built yet).

@@ -41,21 +41,25 @@ figure is the step of an unloaded output.
    * - hand step
      - 25.93 mV
    * - simulated step, extracted netlist
-     - 22.57 mV
+     - 22.86 mV
    * - ratio, extracted
-     - 0.87
+     - 0.88
    * - simulated step, schematic
      - 23.63 mV
    * - ratio, schematic
      - 0.91
 
-The figures come from ``signoff sim signoff/posboost.toml doubler --corner
-tt_3v6`` and the same command with ``--schematic``, at commit c2bb9da
-(output pFETs at W=6 um in two fingers). ``tests/test_doubler.py`` runs the
+The figures come from ``signoff sim signoff/posboost.toml doubler`` and the
+same command with ``--schematic``, at commit 5d2b12c (output pFETs at W=6 um in
+two fingers, the FA and FB tracks apart). ``tests/test_doubler.py`` runs the
 extracted case and requires the two figures within 35% of each other.
 
 Sources of the difference
 ~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The charge accounting below was made at commit c2bb9da, whose layout ran the
+FA and FB tracks side by side (4.6 fF between them, 2.4 fF since 5d2b12c), so
+its step at tt_3v6 was 22.57 mV.
 
 A copy of the bench with zero-volt sources in series with the output pFET and
 the restore nFET of one flying node gives the charge that one edge delivers
@@ -116,7 +120,7 @@ estimate is
 
 with Cf of 0.216 pF (the kit's unit and the CLK wiring), Cp of 38 fF from the
 tt_3v6 accounting, and Qe the charge lost during the edge. It gives 3.8 mV at
-tt_3v0 against 4.04 mV simulated.
+tt_3v0 against 4.04 mV simulated at c2bb9da.
 
 .. list-table:: Step per edge at every corner
    :header-rows: 1
@@ -130,44 +134,102 @@ tt_3v0 against 4.04 mV simulated.
      - ratio
    * - tt_3v0
      - 11.11
-     - 4.04
-     - 0.36
+     - 4.38
+     - 0.39
      - 6.47
      - 0.58
    * - tt_3v6
      - 25.93
-     - 22.57
-     - 0.87
+     - 22.86
+     - 0.88
      - 23.63
      - 0.91
    * - ss_3v0
      - 11.11
-     - 5.83
-     - 0.52
+     - 6.19
+     - 0.56
      - 8.28
      - 0.74
    * - ss_3v6
      - 25.93
-     - 25.90
-     - 1.00
+     - 26.19
+     - 1.01
      - 26.98
      - 1.04
    * - ff_3v0
      - 11.11
-     - 2.07
-     - 0.19
+     - 2.36
+     - 0.21
      - 4.67
      - 0.42
    * - ff_3v6
      - 25.93
-     - 19.43
-     - 0.75
+     - 19.73
+     - 0.76
      - 20.46
      - 0.79
 
 The corners come from ``signoff sim signoff/posboost.toml doubler`` and the
-same command with ``--schematic``, at commit c2bb9da. The ss corners use the
+same command with ``--schematic``, at commit 5d2b12c. The ss corners use the
 high capacitor corner (0.234 pF) and the ff corners the low one (0.180 pF),
 which the hand figure leaves out. Note that the hand figure overstates the
 pump at 3.0 V by a factor of 2 to 5, so the pump model must take its charge
 per edge from simulation rather than from the formula.
+
+At ff_3v0 and 40 MHz the extracted step of 2.36 mV is an output current of
+about 6 uA at 5.1 V, which is the weakest case. Free-running, VPP still reaches
+4.99 V at 1 us there, so start-up is not at risk, but the margin under word-line
+load must be shown by ``pump_load`` at ff_3v0. Smaller output and restore
+devices (W = 2 um in one finger) take less charge on the flying node and raise
+the schematic step at ff_3v0 from 6.0 to 8.9 mV in a trial bench, but they
+raise the forward bias below as well, so the sizes stay until ``pump_clk``
+fixes the edge rate.
+
+Output well forward bias
+------------------------
+
+Each output pFET's well is tied to the higher of its flying node and VPP by
+the bulk switch. On a rising edge the flying node climbs past VPP in 0.5 ns,
+and the switch from the flying node to the well, whose gate is at VPP, only
+conducts once the node is a threshold above VPP. The well and its 11 fF to
+the substrate therefore lag, and the flying node's p+ junction in the well
+conducts in the meantime.
+
+.. list-table:: Peak forward bias of an output pFET's junctions, clamped at VPP = 5.1 V
+   :header-rows: 1
+   :widths: 25 25 25
+
+   * - corner
+     - extracted (V)
+     - schematic (V)
+   * - tt_3v0
+     - 0.046
+     - 0.051
+   * - tt_3v6
+     - 0.637
+     - 0.237
+   * - ss_3v0
+     - 0.051
+     - 0.069
+   * - ss_3v6
+     - 0.696
+     - 0.245
+   * - ff_3v0
+     - 0.037
+     - 0.044
+   * - ff_3v6
+     - 0.567
+     - 0.237
+
+The figures are ``fwd_bias_v`` from the same runs at commit 5d2b12c. The
+architecture's bound, below 0.3 V at ss_3v0, holds. At 3.6 V the flying node
+rises 1.5 V past VPP and the junction conducts for part of each edge. The
+extraction adds the well's capacitance to the substrate, which the schematic
+lacks, hence the difference. Two changes were tried in a copy of the schematic
+with 11 fF from each well to VSS, and neither meets 0.3 V at every corner:
+gating the flying node's switch from the opposite flying node brings the 3.6 V
+corners to 0.40 to 0.51 V but raises the 3.0 V corners to 0.28 to 0.29 V, and
+tying the well to the higher of the two flying nodes gives 0.28 to 0.51 V. The
+item stays open in ``signoff/pending`` until the bottom-plate drivers of
+``pump_clk`` set the real edge rate. With 2 ns edges the peak fell to 0.40 to
+0.46 V in an earlier trial.
