@@ -1,22 +1,10 @@
-import klayout.db as db
-
 from posboost.primitives.mos import nfet_03v3_nvt
-from posboost.primitives.place import body, cover, guard, place, port
-
-GAP = 2000
+from posboost.primitives.place import body, cover, guard, side_by_side
 
 
 def build(layout):
     top = layout.create_cell("prim_nfet_03v3_nvt")
-    small = nfet_03v3_nvt(layout, 0.42, 0.5, 1)
-    large = nfet_03v3_nvt(layout, 8, 0.9, 2)
-
-    first = place(top, small, 0, 0)
-    second = place(top, large, body(small.cell, first).right + GAP, 0)
-    for drawn, trans, suffix in ((small, first, "1"), (large, second, "2")):
-        for name in "DGS":
-            port(top, drawn, trans, name, name + suffix)
-
+    side_by_side(top, [nfet_03v3_nvt(layout, 0.42, 0.5, 1), nfet_03v3_nvt(layout, 8, 0.9, 2)])
     guard(top, body(top))
     cover(top, "hvi", top.bbox().enlarged(180, 180))
     return top

@@ -8,10 +8,9 @@ def build(layout):
     top = layout.create_cell("prim_nwell_ring")
     device = pfet_g5v0d10v5(layout, 0.42, 0.5, 1)
     trans = place(top, device, 0, 0)
-    for name in "DGS":
+    for name in device.ports:
         port(top, device, trans, name, name)
-    ring = well(top, body(top), "VNW")
-    metal, side = ring.port("ring")
+    metal, side = well(top, body(top), "VNW").port("ring")
     pin(top, metal, side, "VNW")
     guard(top, top.bbox(), margin=800)
     cover(top, "hvi", top.bbox().enlarged(180, 180))

@@ -1,25 +1,12 @@
-import klayout.db as db
-
 from posboost.primitives.mos import pfet_g5v0d10v5
-from posboost.primitives.place import body, cover, guard, place, port, well
+from posboost.primitives.place import body, cover, guard, side_by_side, well
 from posboost.primitives.route import pin
-
-GAP = 2000
 
 
 def build(layout):
     top = layout.create_cell("prim_pfet_g5v0d10v5")
-    small = pfet_g5v0d10v5(layout, 0.42, 0.5, 1)
-    large = pfet_g5v0d10v5(layout, 8, 1, 2)
-
-    first = place(top, small, 0, 0)
-    second = place(top, large, body(small.cell, first).right + GAP, 0)
-    for drawn, trans, suffix in ((small, first, "1"), (large, second, "2")):
-        for name in "DGS":
-            port(top, drawn, trans, name, name + suffix)
-
-    ring = well(top, body(top), "VNW")
-    metal, side = ring.port("ring")
+    side_by_side(top, [pfet_g5v0d10v5(layout, 0.42, 0.5, 1), pfet_g5v0d10v5(layout, 8, 1, 2)])
+    metal, side = well(top, body(top), "VNW").port("ring")
     pin(top, metal, side, "VNW")
     guard(top, body(top), margin=800)
     cover(top, "hvi", top.bbox().enlarged(180, 180))

@@ -58,3 +58,14 @@ def well(top, inner, net, margin=400):
 def cover(top, layer_name, box):
     """One marker shape over box, so that the pieces below merge into a single region."""
     return rect(top, layer_name, db.Box(box.left // 5 * 5, box.bottom // 5 * 5, -(-box.right // 5) * 5, -(-box.top // 5) * 5))
+
+
+def side_by_side(top, devices, gap=2000):
+    """Place devices left to right, pinning each one's ports with its number: D1, G1, S1, D2, ..."""
+    x = 0
+    for number, drawn in enumerate(devices, 1):
+        trans = place(top, drawn, x, 0)
+        for name in drawn.ports:
+            port(top, drawn, trans, name, f"{name}{number}")
+        x = body(drawn.cell, trans).right + gap
+    return top
