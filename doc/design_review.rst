@@ -1,9 +1,8 @@
 Design review
 =============
 
-The architecture was reviewed before design work started. The design review
-raised eleven findings (R1 to R11), and the architecture carries a fix for
-each. The table gives what the design does about each finding and the test,
+The design review of the architecture raised eleven findings (R1 to R11), and
+the architecture carries a fix for each. The table gives what the design does about each finding and the test,
 run or check that covers it. Where the covering part is not built yet, the
 part is named and stands in ``signoff/pending`` until it lands.
 
