@@ -1,0 +1,113 @@
+Primitives
+==========
+
+The layout primitives are Python functions that draw into a ``klayout.db``
+layout. Each returns a ``Drawn`` record holding the cell, its ports as metal
+boxes and a short description of the device. Coordinates are integers in
+nanometres on the 5 nm grid, and every rule that a primitive uses is taken from
+``posboost/tech.py`` under the kit's rule name.
+
+Transistors
+-----------
+
+``nfet_g5v0d10v5``, ``pfet_g5v0d10v5`` and ``nfet_03v3_nvt`` are drawn from a
+total width, a length and a number of fingers. Fingers run side by side with
+contacted source and drain regions. Sources join on a metal1 bus below the
+diffusion, drains on a metal1 bus above, and the gates on a poly strap with a
+metal1 pad at its left end. Each device carries its implant and the
+thick-oxide marker, the pFET its own n-well, and the native nFET the LVTN and
+native markers. The body is not drawn, because it is the ring or well around
+the device.
+
+Only sizes in ``posboost/primitives/bins.py`` can be drawn. Every tabled size
+simulates at tt, ss and ff both with the kit's ``ngbehavior=hsa`` and without
+it, and ``tests/test_bins.py`` runs one operating point of every size in each
+of the six cases. Sizes such as W = 20 um in four fingers at L = 0.5 um
+(``nfet_g5v0d10v5``) and W = 4 um in two fingers (``pfet_g5v0d10v5``) are left
+out, because without hsa ngspice bins them on the total width and stops with a
+negative Pclm. The native device has no size at L = 1 um, because the kit's
+bins end at L = 0.908 um. A size off the grid, under a minimum or outside the
+table raises an error that names the parameter and the limit.
+
+.. list-table:: Tabled sizes (W um, L um, fingers)
+   :header-rows: 1
+   :widths: 25 75
+
+   * - device
+     - sizes
+   * - ``nfet_g5v0d10v5``
+     - 0.42/0.5/1, 1/0.5/1, 2/0.5/1, 4/0.5/2, 0.42/1/1, 1/1/1, 2/1/1,
+       4/1/2, 8/1/2, 0.42/4/1, 0.42/10/1
+   * - ``pfet_g5v0d10v5``
+     - 0.42/0.5/1, 1/0.5/1, 2/0.5/1, 6/0.5/2, 0.42/1/1, 1/1/1, 2/1/1,
+       4/1/2, 8/1/2, 0.42/10/1, 1/10/1, 2/10/1, 0.42/12/1
+   * - ``nfet_03v3_nvt``
+     - 0.42/0.5/1, 1/0.5/1, 2/0.5/1, 4/0.5/2, 2/0.9/1, 8/0.9/2
+
+Capacitors
+----------
+
+``cap_mim_m3_1`` draws one unit with its top plate on metal4 and its bottom
+plate on metal3, with a metal3 tab on the left. The model takes the top plate
+first. ``mim_array`` draws active units in parallel on one bottom plate inside
+a ring of dummy units, whose plates are tied together and brought out on a
+metal2 ring. A side under capm.1 (1.0 um) or an aspect ratio above 20 is
+refused.
+
+Rings, stacks and pins
+----------------------
+
+``ptap_ring`` and ``nwell_ring`` draw closed tap rings, contacted on li and
+metal1, around a given inner box. The n-well ring's well covers the ring and
+everything inside it. ``stack`` fills a box with contacts and vias from
+diffusion, tap, poly or a metal up to metal4, and ``riser`` runs a metal2
+riser from a metal1 terminal to a track on a higher metal. ``pin`` draws a
+port's metal, pin shape and label, and ``label`` names a net that a bench
+probes without making it a port.
+
+Gallery
+-------
+
+Every primitive has a gallery cell, drawn at its minimum size and at one large
+size, with its own xschem schematic. The cells are in the sign-off
+configuration, so DRC, LVS and extraction cover the library alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - cell
+     - contents
+     - area (um2)
+   * - ``prim_nfet_g5v0d10v5``
+     - 0.42/0.5 and 8/1 in two fingers, in a p-tap ring
+     - 72.5
+   * - ``prim_pfet_g5v0d10v5``
+     - 0.42/0.5 and 8/1 in two fingers, in one n-well ring and a p-tap ring
+     - 114.6
+   * - ``prim_nfet_03v3_nvt``
+     - 0.42/0.5 and 8/0.9 in two fingers, in a p-tap ring
+     - 71.0
+   * - ``prim_cap_mim_m3_1``
+     - 1 x 1 um and 20 x 20 um units
+     - 666.4
+   * - ``prim_mim_array``
+     - four active 5 x 5 um units inside twelve dummies tied to VSS
+     - 967.5
+   * - ``prim_ptap_ring``
+     - a p-tap ring as the body tie of one nFET
+     - 15.7
+   * - ``prim_nwell_ring``
+     - an n-well ring as the body tie of one pFET
+     - 51.3
+   * - ``prim_hv_diff_spacing``
+     - two nFET diffusions exactly 0.30 um apart (difftap.15a)
+     - 28.2
+
+The KLayout deck checks diffusion spacing only to difftap.3 (0.27 um), so
+``prim_hv_diff_spacing`` is what holds Magic's thick-oxide rule to the
+primitives. The fault ``hv_diff_spacing_cut`` cuts the rule in ``tech.py``,
+and ``signoff run`` must then fail drc on this cell.
+
+The areas are the ``area_um2`` figures of ``signoff run
+signoff/posboost.toml`` under ``.ci/run`` on a clean clone at commit dac8760.
