@@ -14,9 +14,11 @@ SAE low and PRE high. A write cycle drives DIN onto the pair while WE is high,
 fires SAE so that the latch restores full levels, and keeps the word line high
 for 20 ns.
 
-The word line rises about 8 ns after WLEN at the pump's port, because of the
-word-line driver's delay. The 8 ns of charge sharing is counted from the word
-line's rise at the tile, not from WLEN.
+SAE fires 8 ns after WLEN rises at the pump's port. The word line starts to
+rise only after the word-line driver's delay and climbs with its time
+constant, so the cell shares its charge for less than 8 ns and through a pass
+device that is not yet fully on. The read signal is judged at SAE with that
+waveform.
 
 Restore after a read must be given time to finish. The tile's timing table
 states a minimum for each of the intervals below, set from the extracted
