@@ -31,8 +31,8 @@ build/netlist/%.spice: cells/$$*/$$*.sch xschemrc
 # pending is printed whatever the verdict, and the target fails if pytest or signoff did
 test:
 	status=0; \
-	$(PYTHON) -m pytest -q || status=1; \
-	$(SIGNOFF) run signoff/posboost.toml || status=1; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "open items (signoff/pending):"; \
 	cat signoff/pending || status=1; \
 	exit $$status

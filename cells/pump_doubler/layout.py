@@ -2,7 +2,8 @@ import klayout.db as db
 
 from posboost.primitives.mim import cap_mim_m3_1
 from posboost.primitives.mos import nfet_g5v0d10v5, pfet_g5v0d10v5
-from posboost.primitives.place import body, cover, guard, place, well
+from posboost.primitives.place import body, cover, guard, row, well
+from posboost.primitives.rings import RING_WIDTH
 from posboost.primitives.route import label, pin, rect, riser, square, stack
 from posboost.tech import RULES
 
@@ -13,6 +14,7 @@ TRACK = 500               # metal3 track width
 TRACK_PITCH = 1000
 CAPM_TO_TRACK = 1800      # capm.11 asks 1.34 um from capm to other metal3
 RISER_PITCH = 600
+CAPM_SPACE = 3380         # between the two capacitors, well past capm.11 to the other's plate
 
 # metal3 tracks above the devices, bottom to top; WA and WB share the lowest one, and VDD and VPP
 # run between the flying nodes so that they do not couple to each other
@@ -21,19 +23,14 @@ TRACKS = ["WELL", "FB", "VDD", "VPP", "FA"]
 
 def riser_x(drawn, trans, name):
     """Where the riser of a port stands: the gate pad's centre, the drain bus's centre, the last source strip."""
-    metal, box = drawn.port(name, trans)
+    _, box = drawn.port(name, trans)
     if name == "S":
         return box.right - 115, box.center().y
     return box.center().x // 5 * 5, box.center().y
 
 
-def row(top, devices, x, y):
-    placed = []
-    for drawn in devices:
-        trans = place(top, drawn, x, y)
-        placed.append((drawn, trans))
-        x = body(drawn.cell, trans).right + GAP
-    return placed
+def track(net):
+    return "WELL" if net in ("WA", "WB") else net
 
 
 def build(layout):
@@ -43,30 +40,33 @@ def build(layout):
     charge = {side: nfet_g5v0d10v5(layout, 4, 0.5, 2, name=f"mn_{side}") for side in "12"}
     flying = cap_mim_m3_1(layout, 10, 10, name="cf")
 
-    # terminals of each device: (drawn, trans) -> {port: net}
+    # terminals of each device as (drawn, trans, {port: net}), and the x of each well ring's riser
     nets = []
+    ring_x = {}
 
     # two n-wells, each with its output pFET and bulk switch
     x = 0
     wells = {}
     for side, pair, fly, other in (("A", ("1", "2"), "FA", "FB"), ("B", ("3", "4"), "FB", "FA")):
-        placed = row(top, [output[side], switch[pair[0]], switch[pair[1]]], x, 0)
+        devices = [output[side], switch[pair[0]], switch[pair[1]]]
+        placed = row(top, devices, x, 0, GAP)
         group = db.Box()
-        for drawn, trans in placed:
+        for drawn, trans in zip(devices, placed):
             group += body(drawn.cell, trans)
         ring = well(top, group, "W" + side, WELL_MARGIN)
         wells[side] = ring
-        (mp, mp_t), (b1, b1_t), (b2, b2_t) = placed
-        nets += [(mp, mp_t, {"S": fly, "G": other, "D": "VPP"}),
-                 (b1, b1_t, {"S": fly, "G": "VPP", "D": "W" + side}),
-                 (b2, b2_t, {"S": "VPP", "G": fly, "D": "W" + side})]
-        x = ring.port("well")[1].right + WELL_SPACE + WELL_MARGIN + 290 + RULES["difftap.19"]
+        nets += [(devices[0], placed[0], {"S": fly, "G": other, "D": "VPP"}),
+                 (devices[1], placed[1], {"S": fly, "G": "VPP", "D": "W" + side}),
+                 (devices[2], placed[2], {"S": "VPP", "G": fly, "D": "W" + side})]
+        # the ring's riser stands between the output pFET and the first bulk switch
+        ring_x[side] = (body(devices[0].cell, placed[0]).right + GAP // 2) // 5 * 5
+        x = ring.port("well")[1].right + WELL_SPACE + WELL_MARGIN + RING_WIDTH + RULES["difftap.19"]
 
     # cross-coupled nFETs in the substrate
-    x = wells["B"].port("well")[1].right + 1500
-    placed = row(top, [charge["1"], charge["2"]], x, 0)
-    nets += [(placed[0][0], placed[0][1], {"S": "VDD", "G": "FB", "D": "FA"}),
-             (placed[1][0], placed[1][1], {"S": "VDD", "G": "FA", "D": "FB"})]
+    devices = [charge["1"], charge["2"]]
+    placed = row(top, devices, wells["B"].port("well")[1].right + 1500, 0, GAP)
+    nets += [(devices[0], placed[0], {"S": "VDD", "G": "FB", "D": "FA"}),
+             (devices[1], placed[1], {"S": "VDD", "G": "FA", "D": "FB"})]
 
     # metal3 tracks
     devices = body(top)
@@ -74,7 +74,6 @@ def build(layout):
         devices += ring.port("outer")[1]
     base = devices.top + 1000
     track_y = {name: base + index * TRACK_PITCH for index, name in enumerate(TRACKS)}
-    left, right = devices.left, devices.right
 
     # risers from every device terminal, and from each well ring
     risers = []
@@ -83,12 +82,7 @@ def build(layout):
             x, y = riser_x(drawn, trans, name)
             risers.append((x, y, net))
     for side, ring in wells.items():
-        side_box = ring.port("ring")[1]
-        _, outer = ring.port("outer")
-        # the ring's top side, between the output pFET and the first bulk switch
-        mp_box = body(output[side].cell, [t for d, t, p in nets if d is output[side]][0])
-        x = (mp_box.right + GAP // 2) // 5 * 5
-        risers.append((x, outer.top - 145, "W" + side))
+        risers.append((ring_x[side], ring.port("outer")[1].top - RING_WIDTH // 2, "W" + side))
     xs = sorted(x for x, _, _ in risers)
     for a, b in zip(xs, xs[1:]):
         if b - a < RISER_PITCH:
@@ -96,21 +90,17 @@ def build(layout):
 
     spans = {}
     for x, y, net in risers:
-        track = "WELL" if net in ("WA", "WB") else net
-        riser(top, x, y, track_y[track])
+        riser(top, x, y, track_y[track(net)])
         spans.setdefault(net, []).append(x)
 
     # tracks: each runs over its own risers; the flying nodes also reach their capacitors
     half = TRACK // 2
-    capacitor_x = {}
-    capm_width = 10000
-    c1_left = left + 2000
-    c2_left = c1_left + capm_width + 2 * 140 + 600 + 2500
-    capacitor_x["FA"] = c1_left + capm_width // 2
-    capacitor_x["FB"] = c2_left + capm_width // 2
+    capm_width = flying.ports["T"][1].width()
+    c1_left = devices.left + 2000
+    c2_left = c1_left + capm_width + CAPM_SPACE
+    capacitor_x = {"FA": c1_left + capm_width // 2, "FB": c2_left + capm_width // 2}
     for net, xs in spans.items():
-        track = "WELL" if net in ("WA", "WB") else net
-        y = track_y[track]
+        y = track_y[track(net)]
         reach = xs + ([capacitor_x[net]] if net in capacitor_x else [])
         box = db.Box(min(reach) - 250, y - half, max(reach) + 250, y + half)
         rect(top, "met3", box)

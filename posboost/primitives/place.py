@@ -2,9 +2,8 @@
 
 import klayout.db as db
 
-from ..tech import LAYERS, RULES
-from . import Drawn
-from .rings import RING_WIDTH, nwell_ring, ptap_ring
+from ..tech import GRID, LAYERS, snap_up
+from .rings import nwell_ring, ptap_ring
 from .route import pin, rect
 
 BODY_LAYERS = ("diff", "tap", "poly", "li", "met1", "met2", "met3", "met4", "capm")
@@ -19,6 +18,11 @@ def body(cell, trans=db.Trans()):
         if index is not None:
             box += cell.bbox_per_layer(index)
     return box.transformed(trans)
+
+
+def snap_out(box):
+    """The smallest box on the grid that holds box."""
+    return db.Box(box.left // GRID * GRID, box.bottom // GRID * GRID, snap_up(box.right), snap_up(box.top))
 
 
 def place(top, drawn, x, y, mirror=False):
@@ -37,9 +41,7 @@ def port(top, drawn, trans, name, net):
 
 def guard(top, inner, net="VSS", margin=400):
     """A p-tap ring round inner, grown by margin, with its net pinned on the lower side."""
-    inner = inner.enlarged(margin, margin)
-    inner = db.Box(inner.left // 5 * 5, inner.bottom // 5 * 5, -(-inner.right // 5) * 5, -(-inner.top // 5) * 5)
-    ring = ptap_ring(top.layout(), inner, f"{top.name}_ptap_ring")
+    ring = ptap_ring(top.layout(), snap_out(inner.enlarged(margin, margin)), f"{top.name}_ptap_ring")
     top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
     metal, side = ring.port("ring")
     pin(top, metal, side, net)
@@ -47,25 +49,30 @@ def guard(top, inner, net="VSS", margin=400):
 
 
 def well(top, inner, net, margin=400):
-    """An n-well ring round inner, grown by margin, its tap pinned or labelled as net."""
-    inner = inner.enlarged(margin, margin)
-    inner = db.Box(inner.left // 5 * 5, inner.bottom // 5 * 5, -(-inner.right // 5) * 5, -(-inner.top // 5) * 5)
-    ring = nwell_ring(top.layout(), inner, f"{top.name}_nwell_ring_{net.lower()}")
+    """An n-well ring round inner, grown by margin; net names the cell, and the caller pins or wires the tap."""
+    ring = nwell_ring(top.layout(), snap_out(inner.enlarged(margin, margin)), f"{top.name}_nwell_ring_{net.lower()}")
     top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
     return ring
 
 
 def cover(top, layer_name, box):
     """One marker shape over box, so that the pieces below merge into a single region."""
-    return rect(top, layer_name, db.Box(box.left // 5 * 5, box.bottom // 5 * 5, -(-box.right // 5) * 5, -(-box.top // 5) * 5))
+    return rect(top, layer_name, snap_out(box))
+
+
+def row(top, devices, x=0, y=0, gap=2000):
+    """Place devices left to right with gap between their bodies; returns their transformations."""
+    placed = []
+    for drawn in devices:
+        trans = place(top, drawn, x, y)
+        placed.append(trans)
+        x = body(drawn.cell, trans).right + gap
+    return placed
 
 
 def side_by_side(top, devices, gap=2000):
-    """Place devices left to right, pinning each one's ports with its number: D1, G1, S1, D2, ..."""
-    x = 0
-    for number, drawn in enumerate(devices, 1):
-        trans = place(top, drawn, x, 0)
+    """A row of devices, each one's ports pinned with its number: D1, G1, S1, D2, ..."""
+    for number, (drawn, trans) in enumerate(zip(devices, row(top, devices, gap=gap)), 1):
         for name in drawn.ports:
             port(top, drawn, trans, name, f"{name}{number}")
-        x = body(drawn.cell, trans).right + gap
     return top

@@ -97,14 +97,11 @@ def square(x, y, side):
     return db.Box(x0, y0, x0 + -(-side // GRID) * GRID, y0 + -(-side // GRID) * GRID)
 
 
-def riser(cell, x, y_from, y_to, start="met1", end="met3", width=300):
-    """A metal2 riser at x from a via on start at y_from up to a via on end at y_to."""
+def riser(cell, x, y_from, y_to, end="met3", width=300):
+    """A metal2 riser at x from a via on metal1 at y_from up to a via on end at y_to."""
     bottom = square(x, y_from, minimum_stack("met1", "met2"))
-    if start == "met1":
-        rect(cell, "met1", bottom)
-        stack(cell, "met1", "met2", bottom)
-    else:
-        raise ValueError(f"a riser starts on met1, not {start}")
+    rect(cell, "met1", bottom)
+    stack(cell, "met1", "met2", bottom)
     top = square(x, y_to, minimum_stack("met2", end))
     rect(cell, "met2", top)
     stack(cell, "met2", end, top)
