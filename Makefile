@@ -7,7 +7,7 @@ NETLISTS := $(addprefix build/netlist/,$(notdir $(SCHEMATICS:.sch=.spice)))
 LAYOUTS := $(wildcard cells/*/layout.py)
 PYFILES := $(shell find posboost -name '*.py')
 
-.PHONY: all install gds netlists test pytest signoff clean
+.PHONY: all install gds netlists hand hand-check test pytest signoff clean
 
 all: install gds netlists
 
@@ -28,10 +28,20 @@ build/netlist/%.spice: cells/$$*/$$*.sch xschemrc
 	$(XSCHEM) -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
 	test -s $@
 
-# pending is printed whatever the verdict, and the target fails if pytest or signoff did
+# the page is written at the commit it names, so commit the sources first
+hand:
+	$(PYTHON) -m posboost.analysis.report doc/hand_analysis.rst build/hand/runs
+
+# the same runs into build/, so that a comparison that cannot run fails make test
+hand-check:
+	rm -rf build/hand
+	$(PYTHON) -m posboost.analysis.report build/hand/hand_analysis.rst build/hand/runs
+
+# pending is printed whatever the verdict, and the target fails if pytest, the hand analysis or signoff did
 test:
 	status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory hand-check || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "open items (signoff/pending):"; \
 	cat signoff/pending || status=1; \

@@ -22,13 +22,15 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` 
 
 `make` builds every GDS and netlist into `build/`.
 
-`make test` runs pytest, then `signoff run signoff/posboost.toml`, and then prints `signoff/pending`.
+`make test` runs pytest, the hand analysis's ngspice comparisons into `build/hand/`, then `signoff run signoff/posboost.toml`, and then prints `signoff/pending`. It fails when pytest fails, when a comparison cannot run, or when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR.
+
+`make hand` writes `doc/hand_analysis.rst` from `posboost/analysis/`. The page names the commit of its sources, so commit them first and the page after.
 
 ## Repository
 
 | path | holds |
 |---|---|
-| `posboost/` | the library: technology rules, primitives, and later the analysis, checks and views |
+| `posboost/` | the library: technology rules, primitives and the hand analysis (`posboost/analysis/`), and later the checks and views |
 | `cells/NAME/` | `NAME.sch`, `NAME.sym` and `layout.py` of each cell |
 | `benches/` | testbenches |
 | `signoff/` | `posboost.toml`, the locked `posboost.limits.toml`, and `pending` |
