@@ -49,3 +49,14 @@ The times are ngspice's "Total analysis time" and "Total elapsed time" lines in
 ``signoff sim signoff/posboost.toml doubler`` at commit 5d2b12c. Every ngspice
 run has one thread, and signoff ran the six corners side by side on an 8-core
 machine, so the totals include some contention.
+
+Hand analysis
+-------------
+
+``make test`` runs the hand analysis's ngspice comparisons once, through
+``make hand-check``, and ``tests/test_hand.py`` runs them a second time to hold
+the hand figures against ngspice. Each run is about 60 short ngspice decks on
+the kit's continuous models, one at a time, and takes 9 s of CPU time, so the
+two add about 0.3 CPU-minutes to CI. The time is the ``real`` and ``user``
+figure of ``time make hand-check`` on this 8-core machine before the commit
+that added the page.

@@ -63,20 +63,26 @@ part is named and stands in ``signoff/pending`` until it lands.
        VPP = 5.4 V and the worst corner, with a dummy word line on the
        reference side as the fallback.
      - ``read_signal`` and ``read_signal_corners``, with the ``sense`` bench
-       and ``dram_column`` (not built yet). The kick case in
-       ``doc/hand_analysis.rst`` comes with the hand analysis (another issue).
+       and ``dram_column`` (not built yet). The kick and both reads are
+       compared with ngspice runs of the pass device on a bit line in
+       ``doc/hand_analysis.rst``, and ``tests/test_hand.py`` holds them within
+       25%.
    * - R8
      - Default gmin hides the retention leakage
      - The retention deck sets gmin to 1e-18 S or less. Cs of about 12 fF is
        sized for 100 ms.
-     - The ``retention`` bench (not built yet) and its hand check in the hand
-       analysis (another issue).
+     - The ``retention`` bench (not built yet). The hand analysis runs its
+       leakage with gmin at 1e-18 S and compares the retention time with an
+       ngspice transient of the cell (``doc/hand_analysis.rst``). On the kit's
+       junction model, Cs of 9.5 fF (7.7 fF with low capacitors) is the
+       smallest that holds 100 ms.
    * - R9
      - A quartered MIM falls under capm.1
      - Cs is at least about 9.3 fF, so its quarter is still a legal MIM.
      - The ``mim_quartered`` fault (not built yet). Note that
        ``cap_mim_m3_1`` already refuses a side under 1.0 um, so an illegal
-       quarter would stop the build instead of failing ``read_signal``.
+       quarter would stop the build instead of failing ``read_signal``. The
+       hand analysis sizes the storage MIM with a side of at least 2.0 um.
    * - R10
      - The thick-oxide diffusion spacing binds nowhere
      - ``prim_hv_diff_spacing`` places two thick-oxide diffusions at exactly
@@ -133,3 +139,44 @@ that will carry them are described.
      - not built yet
      - The tile timing must state three minimum times, and the pattern bench
        must read each word twice.
+
+Hand analysis
+-------------
+
+The hand analysis (issue 3, ``doc/hand_analysis.rst``) found four cases that
+the plan does not cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 15 40
+
+   * - case
+     - status
+     - what was done
+   * - A '1' in an unselected row leaks through its pass device while
+       another row's restore holds the bit line at 0 V: 21 to 231 pA at 85 C
+       for L = 0.5 um, against 82 fA of junction leakage, so the sized cell
+       reaches the read limit in 43 to 640 us. The ``retention`` row holds
+       the bit lines at VBLEQ and does not see it.
+     - open
+     - Stands in ``signoff/pending`` for the bit cell. The levers are the pass
+       device's length, which also raises the kick, a word line held below
+       0 V in standby, and the refresh interval.
+   * - At 60 MHz an edge starts every 4.17 ns, so a loop delay of 5 ns can let
+       two edges follow the crossing edge, where the ripple budget counts one.
+     - not built yet
+     - ``doc/parts.rst`` asks ``pump_reg`` for a loop delay under 4.17 ns at
+       ff_3v6, or a budget of three edges, which the hand figure puts at
+       116 mV without the dip.
+   * - The word line of eight cells is about 11 fF, so equal-delay sizing of
+       the five-stage decoder row asks for devices below the smallest tabled
+       size, and the row drives the word line to half of VPP in under 1 ns.
+     - not built yet
+     - The hand analysis draws the nearest tabled sizes. ``wl_driver`` and the
+       run that chooses the ``ls_pfet_shrunk`` size start from them.
+   * - At ss with a 2.85 V supply, the pump's refined output current at
+       5.1 V leaves out the charge conducted during each edge, which took
+       0.053 pC of a hand charge of 0.18 pC at tt_3v0 (extracted doubler,
+       commit c2bb9da).
+     - not built yet
+     - ``pump_load`` must show the capacity at ss_3v0 and ff_3v0.
