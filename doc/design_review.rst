@@ -73,9 +73,9 @@ part is named and stands in ``signoff/pending`` until it lands.
        sized for 100 ms.
      - The ``retention`` bench (not built yet). The hand analysis runs its
        leakage with gmin at 1e-18 S and compares the retention time with an
-       ngspice transient of the cell (``doc/hand_analysis.rst``). On the kit's
-       junction model, Cs of 9.5 fF (7.7 fF with low capacitors) is the
-       smallest that holds 100 ms.
+       ngspice transient of the cell. On the kit's junction model, retention
+       sets the storage MIM's side (``doc/hand_analysis.rst``, Storage
+       capacitor).
    * - R9
      - A quartered MIM falls under capm.1
      - Cs is at least about 9.3 fF, so its quarter is still a legal MIM.
@@ -154,10 +154,10 @@ the plan does not cover.
      - status
      - what was done
    * - A '1' in an unselected row leaks through its pass device while
-       another row's restore holds the bit line at 0 V: 21 to 231 pA at 85 C
-       for L = 0.5 um, against 82 fA of junction leakage, so the sized cell
-       reaches the read limit in 43 to 640 us. The ``retention`` row holds
-       the bit lines at VBLEQ and does not see it.
+       another row's restore holds the bit line at 0 V. At 85 C that current
+       is hundreds of times the junction's, and the sized cell reaches the
+       read limit in well under a millisecond. The ``retention`` row holds the
+       bit lines at VBLEQ and does not see it.
      - open
      - Stands in ``signoff/pending`` for the bit cell. The levers are the pass
        device's length, which also raises the kick, a word line held below
@@ -166,10 +166,10 @@ the plan does not cover.
        two edges follow the crossing edge, where the ripple budget counts one.
      - not built yet
      - ``doc/parts.rst`` asks ``pump_reg`` for a loop delay under 4.17 ns at
-       ff_3v6, or a budget of three edges, which the hand figure puts at
-       116 mV without the dip.
-   * - The word line of eight cells is about 11 fF, so equal-delay sizing of
-       the five-stage decoder row asks for devices below the smallest tabled
+       ff_3v6, or a budget of three edges (``doc/hand_analysis.rst``, Ripple
+       budget).
+   * - The word line of eight cells is light, so equal-delay sizing of the
+       five-stage decoder row asks for devices below the smallest tabled
        size, and the row drives the word line to half of VPP in under 1 ns.
      - not built yet
      - The hand analysis draws the nearest tabled sizes. ``wl_driver`` and the

@@ -22,8 +22,8 @@ def within(hand, simulated, tolerance=TOLERANCE):
 
 
 @pytest.mark.parametrize("name", report.CHECK_CORNERS)
-@pytest.mark.parametrize("case", ["kick", "zero read", "one read", "coupling", "stored one", "retention 100 mV",
-                                  "retention", "mim"])
+@pytest.mark.parametrize("case", ["kick", "zero read", "one read", "coupling", "stored one",
+                                  "stored one, high supply", "retention 100 mV", "retention", "mim"])
 def test_hand_matches_ngspice(collected, name, case):
     hand, simulated = collected["checks"][name][case]
     assert within(hand, simulated), f"{case} at {name}: hand {hand:g}, ngspice {simulated:g}"
@@ -106,3 +106,26 @@ def test_provenance_names_the_commit():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=kit.ROOT, capture_output=True,
                             text=True).stdout.strip()
     assert report.provenance().startswith(f"commit {commit}")
+
+
+def test_continuous_models_match_the_whole_section(tmp_path):
+    """The decks load only the continuous model files; the kit's whole tt section must give the same figures."""
+    body = """
+vd d 0 3.0
+vg g 0 3.0
+xn d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vs s 0 3.0
+xp 0 0 s s sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vc c 0 0 ac 1
+xc c 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.save i(vd) i(vs) i(vc)
+.op
+.ac lin 1 1meg 1meg
+"""
+    corner = kit.corners()[0]
+    fast = ngspice.run(ngspice.deck("continuous", body, corner), tmp_path / "continuous")
+    library = kit.models_folder() / "sky130.lib.spice"
+    whole = ngspice.run("\n".join(["* whole section", f'.lib "{library}" tt', f".temp {corner.temp:g}", body, ".end", ""]),
+                        tmp_path / "whole")
+    for plot, name in (("Operating Point", "i(vd)"), ("Operating Point", "i(vs)"), ("AC Analysis", "i(vc)")):
+        assert ngspice.vector(fast, plot, name)[0] == pytest.approx(ngspice.vector(whole, plot, name)[0], rel=1e-6)

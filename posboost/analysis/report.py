@@ -143,6 +143,9 @@ def cell_checks(figure, folder, side, c_bitline):
     vt_one = memory.threshold(one, device.vt0, device.gamma, device.phi2)
     end, after = cases.write(corner, folder, c_cell, corner.vdd, sizing.VPP_LOW, name="write_one")
     found["stored one"] = (one, end)
+    high = max(sizing.HIGH_SUPPLY, corner.vdd)
+    found["stored one, high supply"] = (memory.stored_high(sizing.VPP_LOW, high, device.vt0, device.gamma, device.phi2),
+                                        cases.write(corner, folder, c_cell, high, sizing.VPP_LOW, name="write_high")[0])
     found["one fall"] = (memory.fall_step(device.c_overlap, node, one, vt_one, sizing.VPP_LOW),
                          memory.fall_step(device.c_overlap, node, one, vt_one, sizing.VPP_LOW, device.c_channel, 1.0),
                          after - end)
@@ -250,6 +253,7 @@ def render(data, source):
             ("'1' read of VDD, VPP = 4.8 V (mV)", _mv(found["one read"][0]), _mv(found["one read"][1]), _ratio(found["one read"][1], found["one read"][0])),
             ("two capacitors, Ex. 2.4's ratio, 3 V step (V)", f"{found['coupling'][0]:.3f}", f"{found['coupling'][1]:.3f}", _ratio(found["coupling"][1], found["coupling"][0])),
             ("stored '1' after 20 ns at VPP = 4.8 V (V)", f"{found['stored one'][0]:.3f}", f"{found['stored one'][1]:.3f}", _ratio(found["stored one"][1], found["stored one"][0])),
+            (f"the same with the bit line at {sizing.HIGH_SUPPLY:g} V (V)", f"{found['stored one, high supply'][0]:.3f}", f"{found['stored one, high supply'][1]:.3f}", _ratio(found["stored one, high supply"][1], found["stored one, high supply"][0])),
             ("'1' step at the word line's 1 ns fall (mV)", f"{_mv(found['one fall'][0])} to {_mv(found['one fall'][1])}", _mv(found["one fall"][2]), "-"),
             ("'0' step at the word line's 1 ns fall (mV)", f"{_mv(found['zero fall'][0])} to {_mv(found['zero fall'][1])}", _mv(found["zero fall"][2]), "-"),
             ("time to lose 100 mV at 85 C (ms)", f"{found['retention 100 mV'][0] * 1e3:.2f}", f"{found['retention 100 mV'][1] * 1e3:.2f}", _ratio(found["retention 100 mV"][1], found["retention 100 mV"][0])),

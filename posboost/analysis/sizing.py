@@ -12,14 +12,16 @@ READ_SIGNAL = 0.16          # read_signal and read_signal_corners
 RETENTION = 0.1             # retention, s, at 85 C
 VPP_LOW, VPP_HIGH = 4.8, 5.4
 VPP_REGULATED = 5.1
+HIGH_SUPPLY = 3.6
 CAPM_MIN = RULES["capm.1"] / 1000
 CAPM_SPACE = RULES["capm.2a"] / 1000
 SIDE_STEP = 0.01
 ROWS, PAIRS = 8, 8
 CELLS_PER_LINE = ROWS // 2
 
-# a fast word-line fall pushes about half the channel into the cell; the write benches use edges of 1 ns
-FALL_SHARE = 0.5
+# how much of the channel a falling word line pushes into the cell depends on the edge; each read takes the
+# limit that hurts it, all of it under a '1' and none under a '0'
+ONE_FALL_SHARE, ZERO_FALL_SHARE = 1.0, 0.0
 
 # periphery on each bit line until dram_sa, dram_pre, dram_wd and dram_rd are drawn: W in um
 SENSE_N, SENSE_P = 1.0, 1.0
@@ -97,8 +99,8 @@ def cell_levels(figures, c_cell, c_bitline):
 
     one = memory.stored_high(VPP_LOW, vdd, device.vt0, device.gamma, device.phi2)
     vt_one = memory.threshold(one, device.vt0, device.gamma, device.phi2)
-    one += memory.fall_step(device.c_overlap, node, one, vt_one, VPP_LOW, device.c_channel, FALL_SHARE)
-    zero = memory.fall_step(device.c_overlap, node, 0.0, device.vt0, VPP_LOW, device.c_channel, FALL_SHARE)
+    one += memory.fall_step(device.c_overlap, node, one, vt_one, VPP_LOW, device.c_channel, ONE_FALL_SHARE)
+    zero = memory.fall_step(device.c_overlap, node, 0.0, device.vt0, VPP_LOW, device.c_channel, ZERO_FALL_SHARE)
 
     vt_read = memory.threshold(vbl, device.vt0, device.gamma, device.phi2)
     kick_low = memory.kick(device.c_channel, device.c_overlap, VPP_LOW, vbl, vt_read, line, node)
