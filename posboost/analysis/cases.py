@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from . import ngspice
-from .devices import DIFFUSION, LEAKAGE_GMIN, NFET, PASS_L, PASS_W, PFET, diffusion
+from .devices import LEAKAGE_GMIN, NFET, PASS_L, PASS_W, PFET, ac_capacitance, at_temperature, diffusion
 from .values import positive
 
 EDGE = 1e-9
@@ -93,7 +93,7 @@ cs c 0 {c_cell:g}
 .tran {stop / 200:g} {stop:g} 0 {stop / 200:g} uic
 .save v(c)
 """
-    hot = type(corner)(corner.name, corner.process, corner.vdd, temp, corner.passives)
+    hot = at_temperature(corner, temp)
     text = ngspice.deck(f"retention at {corner.name}, {temp:g} C", body, hot, options=f"gmin={LEAKAGE_GMIN:g} reltol=1e-6")
     plots = ngspice.run(text, folder, "retention")
     times = ngspice.vector(plots, "Transient Analysis", "time").real
@@ -110,11 +110,7 @@ cs c 0 {c_cell:g}
 
 def _fet(name, d, g, s, b, model, w, l=0.5):
     fingers = max(1, math.ceil(w / 5.0))
-    finger = w / fingers
-    sides = (fingers + 1) // 2
-    area, perimeter = sides * finger * DIFFUSION, 2 * sides * (finger + DIFFUSION)
-    return (f"x{name} {d} {g} {s} {b} {model} w={w:.4g} l={l:g} nf={fingers} "
-            f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+    return f"x{name} {d} {g} {s} {b} {model} w={w:.4g} l={l:g} nf={fingers} {diffusion(w, fingers)}"
 
 
 def _inverter(name, a, y, supply, n_w, p_w):
@@ -196,5 +192,4 @@ xcap t 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}
 .ac lin 1 1meg 1meg
 """
     plots = ngspice.run(ngspice.deck(f"storage MIM at {corner.name}", body, corner), folder, "mim")
-    current = ngspice.vector(plots, "AC Analysis", "i(vt)")[0]
-    return abs(current.imag) / (2 * math.pi * 1e6)
+    return ac_capacitance(plots, "i(vt)")

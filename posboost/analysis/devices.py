@@ -1,7 +1,7 @@
 """SKY130 operating points of the thick-oxide devices, from ngspice runs of the kit's models."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.optimize import curve_fit
@@ -28,9 +28,25 @@ LEAKAGE_GMIN_DEFAULT = 1e-12
 DIFFUSION = SD_LENGTH / 1000
 
 
-def diffusion(w):
-    """Area and perimeter of one contacted source or drain of a single finger, as ngspice parameters."""
-    return f"ad={w * DIFFUSION:.4g} as={w * DIFFUSION:.4g} pd={2 * (w + DIFFUSION):.4g} ps={2 * (w + DIFFUSION):.4g}"
+def diffusion(w, fingers=1):
+    """Area and perimeter of the drain, and the same of the source, as ngspice parameters.
+
+    Of nf fingers, (nf + 1) / 2 share each contacted diffusion, as in the kit's xschem symbols.
+    """
+    finger = w / fingers
+    sides = (fingers + 1) // 2
+    area, perimeter = sides * finger * DIFFUSION, 2 * sides * (finger + DIFFUSION)
+    return f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
+
+
+def ac_capacitance(plots, source, frequency=FREQUENCY):
+    """Capacitance seen by an AC source of 1 V, from the imaginary part of its current."""
+    current = ngspice.vector(plots, "AC Analysis", source)[0]
+    return abs(current.imag) / (2 * math.pi * frequency)
+
+
+def at_temperature(corner, temp):
+    return replace(corner, temp=temp)
 
 
 def _instance(name, d, g, s, b, model, w, l):
@@ -110,13 +126,9 @@ def pass_device(corner, folder, v_gate_on=5.4, v_channel=None, v_reverse=1.5):
                        for index, vsb in enumerate(BODY_BIAS))
     vt0, gamma, phi2 = fit_body_effect(thresholds)
 
-    def capacitance(source):
-        current = ngspice.vector(plots, "AC Analysis", source)[0]
-        return abs(current.imag) / (2 * math.pi * FREQUENCY)
-
-    c_overlap = capacitance("i(vdo)")
-    c_gate_on = capacitance("i(vgn)")
-    c_junction = capacitance("i(vsj)")
+    c_overlap = ac_capacitance(plots, "i(vdo)")
+    c_gate_on = ac_capacitance(plots, "i(vgn)")
+    c_junction = ac_capacitance(plots, "i(vsj)")
     return PassDevice(corner.name, vt0, gamma, phi2, thresholds, c_overlap, c_gate_on,
                       c_gate_on - 2 * c_overlap, c_junction, (v_gate_on, v_channel))
 
@@ -147,12 +159,8 @@ def chain_devices(corner, folder, supplies):
         current_n[supply] = abs(float(ngspice.vector(plots, "Operating Point", f"i(vdn{index})")[0])) / squares
         current_p[supply] = abs(float(ngspice.vector(plots, "Operating Point", f"i(vdp{index})")[0])) / squares
 
-    def capacitance(source):
-        current = ngspice.vector(plots, "AC Analysis", source)[0]
-        return abs(current.imag) / (2 * math.pi * FREQUENCY)
-
-    c_unit = (capacitance("i(vg0)") + capacitance("i(vg1)")) / 2 / squares
-    c_drain = capacitance("i(vdj)") / squares
+    c_unit = (ac_capacitance(plots, "i(vg0)") + ac_capacitance(plots, "i(vg1)")) / 2 / squares
+    c_drain = ac_capacitance(plots, "i(vdj)") / squares
     return ChainDevices(corner.name, current_n, current_p, c_unit, c_drain)
 
 
@@ -166,7 +174,7 @@ def leakage(corner, folder, v_cell, v_bitline, temp=85):
              f"vj j 0 {v_cell}", "vwj wj 0 0",
              _instance("junction", "j", "wj", "j", "0", NFET, PASS_W, PASS_L),
              ".save i(vc) i(vj)", ".op"]
-    hot = type(corner)(corner.name, corner.process, corner.vdd, temp, corner.passives)
+    hot = at_temperature(corner, temp)
     text = ngspice.deck(f"cell leakage at {corner.name}, {temp:g} C", "\n".join(lines), hot,
                         options=f"gmin={LEAKAGE_GMIN:g}")
     plots = ngspice.run(text, folder, "leakage")
@@ -182,7 +190,7 @@ def off_current(corner, folder, v_cell, lengths, temp=85):
         positive("length", length)
         lines += [f"vc{index} c{index} 0 {v_cell}", _instance(f"cell{index}", "bl", "wl", f"c{index}", "0", NFET, PASS_W, length)]
     lines += [".save " + " ".join(f"i(vc{index})" for index in range(len(lengths))), ".op"]
-    hot = type(corner)(corner.name, corner.process, corner.vdd, temp, corner.passives)
+    hot = at_temperature(corner, temp)
     text = ngspice.deck(f"off current at {corner.name}, {temp:g} C", "\n".join(lines), hot,
                         options=f"gmin={LEAKAGE_GMIN:g}")
     plots = ngspice.run(text, folder, "off")

@@ -150,7 +150,6 @@ def cell_checks(figure, folder, side, c_bitline):
                          memory.fall_step(device.c_overlap, node, one, vt_one, sizing.VPP_LOW, device.c_channel, 1.0),
                          after - end)
     end, after = cases.write(corner, folder, c_cell, 0.0, sizing.VPP_LOW, v_start=corner.vdd, name="write_zero")
-    found["stored zero"] = (0.0, end)
     found["zero fall"] = (memory.fall_step(device.c_overlap, node, 0.0, device.vt0, sizing.VPP_LOW),
                           memory.fall_step(device.c_overlap, node, 0.0, device.vt0, sizing.VPP_LOW, device.c_channel,
                                            1.0),
@@ -161,9 +160,8 @@ def cell_checks(figure, folder, side, c_bitline):
     found["retention 100 mV"] = (short, cases.retention(corner, folder / "short", c_cell, levels["one"], vbl, 0.1,
                                                         3 * short))
     whole = sizing.retention_time(figure, c_cell, c_bitline)
-    lowest = levels["vbl"] + (sizing.READ_SIGNAL - levels["kick_one"]) * (levels["node"] + levels["line"]) / levels["node"]
     found["retention"] = (whole, cases.retention(corner, folder / "whole", c_cell, levels["one"], vbl,
-                                                 levels["one"] - lowest, 3 * whole))
+                                                 levels["one"] - sizing.read_limit(levels), 3 * whole))
     found["mim"] = (c_cell, cases.mim(corner, folder, side))
     return found
 

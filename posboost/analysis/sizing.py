@@ -117,12 +117,16 @@ def reads(figures, c_cell, c_bitline):
     return one, -zero, levels
 
 
+def read_limit(levels):
+    """Lowest stored '1' whose read, with its kick, still meets the read_signal row."""
+    needed = READ_SIGNAL - levels["kick_one"]
+    return levels["vbl"] + needed * (levels["node"] + levels["line"]) / levels["node"]
+
+
 def retention_time(figures, c_cell, c_bitline):
     """Time until a stored '1' at 85 C reads below the read_signal row, with the '1' read's kick."""
     levels = cell_levels(figures, c_cell, c_bitline)
-    needed = READ_SIGNAL - levels["kick_one"]
-    lowest = levels["vbl"] + needed * (levels["node"] + levels["line"]) / levels["node"]
-    loss = levels["one"] - lowest
+    loss = levels["one"] - read_limit(levels)
     if loss <= 0:
         return 0.0
     return memory.retention_time(levels["node"], figures.leakage, loss)
