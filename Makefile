@@ -5,6 +5,7 @@ SIGNOFF ?= signoff
 SCHEMATICS := $(wildcard cells/*/*.sch)
 NETLISTS := $(addprefix build/netlist/,$(notdir $(SCHEMATICS:.sch=.spice)))
 LAYOUTS := $(wildcard cells/*/layout.py)
+DEVICELISTS := $(wildcard cells/*/devices.py)
 PYFILES := $(shell find posboost -name '*.py')
 
 .PHONY: all install gds netlists hand hand-check test pytest signoff clean
@@ -16,7 +17,7 @@ install:
 
 gds: build/gds/.stamp
 
-build/gds/.stamp: $(LAYOUTS) $(PYFILES)
+build/gds/.stamp: $(LAYOUTS) $(DEVICELISTS) $(PYFILES)
 	$(PYTHON) -m posboost.build build/gds
 	touch $@
 
