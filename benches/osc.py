@@ -1,0 +1,126 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+PLATES = ["v(clk1)", "v(clkb1)", "v(clk2)", "v(clkb2)"]
+COLUMNS = ["time", "v(pump_on)"] + PLATES
+
+
+def crossings(time, value, level):
+    """Times at which value passes level, and whether each pass is rising."""
+    above = value > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index]), above[index + 1], index
+
+
+def pair_low(first, second):
+    """Lowest value of max(first, second), taking in the points where the two cross."""
+    difference = first - second
+    index = np.flatnonzero(np.sign(difference[1:]) != np.sign(difference[:-1]))
+    fraction = difference[index] / (difference[index] - difference[index + 1])
+    cross = first[index] + fraction * (first[index + 1] - first[index])
+    return min(np.maximum(first, second).min(), cross.min(initial=math.inf))
+
+
+def runts(time, value, vdd):
+    edges, rising, index = crossings(time, value, vdd / 2)
+    widths = np.diff(edges)
+    count = 0
+    for pulse, width in enumerate(widths):
+        span = value[index[pulse] + 1 : index[pulse + 1] + 1]
+        shallow = span.max() < 0.9 * vdd if rising[pulse] else span.min() > 0.1 * vdd
+        if shallow or width < np.median(widths) / 4:
+            count += 1
+    return count
+
+
+def load():
+    folder = os.environ.get("SIGNOFF_DIR")
+    supply = os.environ.get("SIGNOFF_VDD")
+    if not folder:
+        sys.exit("osc.py: SIGNOFF_DIR is not set")
+    if not supply:
+        sys.exit("osc.py: SIGNOFF_VDD is not set")
+    try:
+        vdd = float(supply)
+    except ValueError:
+        sys.exit(f"osc.py: SIGNOFF_VDD = {supply!r} is not a number")
+    if not math.isfinite(vdd) or vdd <= 0:
+        sys.exit(f"osc.py: SIGNOFF_VDD = {supply!r} is not a positive supply")
+
+    path = Path(folder) / "osc.txt"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        sys.exit(f"osc.py: cannot read {path}: {error.strerror}")
+    if len(lines) < 2:
+        sys.exit(f"osc.py: {path} holds no waveform")
+    header = lines[0].split()
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        sys.exit(f"osc.py: {path} has no column {', '.join(missing)}")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        sys.exit(f"osc.py: {path}: {str(error).splitlines()[0]}")
+    if data.shape[1] != len(header):
+        sys.exit(f"osc.py: {path} has {data.shape[1]} values a row for {len(header)} names")
+    if not np.isfinite(data).all():
+        row = np.flatnonzero(~np.isfinite(data).all(axis=1))[0]
+        sys.exit(f"osc.py: {path} line {row + 2} holds a value that is not finite")
+    waves = {name: data[:, header.index(name)] for name in COLUMNS}
+    if not (np.diff(waves["time"]) > 0).all():
+        row = np.flatnonzero(np.diff(waves["time"]) <= 0)[0]
+        sys.exit(f"osc.py: {path} time does not increase at line {row + 3}")
+    return waves, vdd
+
+
+def main():
+    waves, vdd = load()
+    time = waves["time"]
+
+    # stops and restarts
+    edges, rising, _ = crossings(time, waves["v(pump_on)"], vdd / 2)
+    falls = edges[~rising]
+    rises = edges[rising]
+    if len(falls) < 2:
+        sys.exit(f"osc.py: pump_on falls {len(falls)} times, at least 2 are needed")
+
+    plate_edges = {}
+    for name in PLATES:
+        plate_edges[name] = crossings(time, waves[name], vdd / 2)[0]
+        if len(plate_edges[name]) == 0:
+            sys.exit(f"osc.py: {name} never crosses vdd/2")
+
+    # edges after each stop, true plates only
+    counted = np.sort(np.concatenate([plate_edges["v(clk1)"], plate_edges["v(clk2)"]]))
+    most = 0
+    delay = 0.0
+    for fall in falls:
+        later = rises[rises > fall]
+        until = later[0] if len(later) else math.inf
+        after = counted[(counted > fall) & (counted < until)]
+        most = max(most, len(after))
+        if len(after):
+            delay = max(delay, after[-1] - fall)
+
+    # never both low
+    window = time > 5e-9
+    margin = min(
+        pair_low(waves["v(clk1)"][window], waves["v(clkb1)"][window]),
+        pair_low(waves["v(clk2)"][window], waves["v(clkb2)"][window]),
+    )
+
+    print(f"plate_high_min_frac = {margin / vdd:.4f}")
+    print(f"stops = {len(falls)}")
+    print(f"edges_after_stop = {most}")
+    print(f"stop_delay_ns = {delay * 1e9:.4f}")
+    print(f"runts = {sum(runts(time, waves[name], vdd) for name in PLATES)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,207 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "osc.py"
+EXAMPLE = ROOT / "build" / "signoff" / "posboost.sim.osc" / "spec" / "osc" / "tt_3v0" / "osc.txt"
+HEADER = "time v(pump_on) v(clk1) v(clkb1) v(clk2) v(clkb2) v(p1) v(p1b) v(p2) v(p2b)"
+VDD = 3.0
+RUNS = ((10, 100), (140, 230))
+STEP = 0.02
+
+
+def ramps(time, edges, ramp):
+    """Level between 0 and 1 that starts low and toggles at each edge, in ns."""
+    points = [0.0]
+    levels = [0.0]
+    for number, edge in enumerate(sorted(edges)):
+        points += [edge - ramp / 2, edge + ramp / 2]
+        levels += [number % 2, 1 - number % 2]
+    return np.interp(time, points, levels)
+
+
+def plate_edges(runs, offset, launched):
+    """Edges every 5 ns while pumping, and the one launched at each stop when asked."""
+    edges = []
+    for start, stop in runs:
+        edges += list(np.arange(start + offset, stop, 5.0))
+        if launched:
+            edges.append(stop + 1.0)
+    return edges
+
+
+def waveform(runs=RUNS, end=270, skew=(0.0, 0.0), extra=(), vdd=VDD):
+    """Ideal trapezoid plates; each clkb lags its clk by its skew, in ns, and extra edges go on clk2."""
+    time = np.arange(0, end, STEP)
+    pump = [edge for run in runs for edge in run]
+    clk1 = plate_edges(runs, 1.0, launched=True)
+    clk2 = plate_edges(runs, 3.5, launched=False) + list(extra)
+    waves = {"time": time * 1e-9, "v(pump_on)": vdd * ramps(time, pump, 0.2)}
+    for number, edges in enumerate((clk1, clk2), start=1):
+        waves[f"v(clk{number})"] = vdd * ramps(time, edges, 1.0)
+        waves[f"v(clkb{number})"] = vdd * (1 - ramps(time, np.add(edges, skew[number - 1]), 1.0))
+    for name in ("v(p1)", "v(p1b)", "v(p2)", "v(p2b)"):
+        waves[name] = np.zeros_like(time)
+    return waves
+
+
+def write(folder, waves, header=HEADER):
+    names = header.split()
+    data = np.column_stack([waves[name] for name in names])
+    np.savetxt(folder / "osc.txt", data, fmt="%.10e", header=header, comments="")
+
+
+def run(folder, vdd=VDD):
+    environment = dict(os.environ)
+    for name, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_VDD", vdd)):
+        environment.pop(name, None)
+        if value is not None:
+            environment[name] = str(value)
+    return subprocess.run(
+        [sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60
+    )
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    found = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        found[name] = float(value)
+    assert sorted(found) == ["edges_after_stop", "plate_high_min_frac", "runts", "stop_delay_ns", "stops"]
+    return found
+
+
+def post(tmp_path, waves):
+    write(tmp_path, waves)
+    return figures(run(tmp_path))
+
+
+def test_clean(tmp_path):
+    found = post(tmp_path, waveform())
+    assert found["stops"] == 2
+    assert found["runts"] == 0
+    assert found["edges_after_stop"] == 1
+    assert found["stop_delay_ns"] == pytest.approx(1.0, abs=1e-3)
+    assert found["plate_high_min_frac"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_no_launched_edge(tmp_path):
+    waves = waveform()
+    waves["v(clk1)"] = VDD * ramps(np.arange(0, 270, STEP), plate_edges(RUNS, 1.0, launched=False), 1.0)
+    waves["v(clkb1)"] = VDD - waves["v(clk1)"]
+    found = post(tmp_path, waves)
+    assert found["edges_after_stop"] == 0
+    assert found["stop_delay_ns"] == 0
+
+
+def test_second_edge_after_stop(tmp_path):
+    found = post(tmp_path, waveform(extra=[104.0]))
+    assert found["edges_after_stop"] == 2
+    assert found["stop_delay_ns"] == pytest.approx(4.0, abs=1e-3)
+
+
+def test_runt(tmp_path):
+    waves = waveform()
+    pulse = (waves["time"] > 20e-9) & (waves["time"] < 27e-9)
+    waves["v(clk1)"][pulse] = np.minimum(waves["v(clk1)"][pulse], 0.85 * VDD)
+    found = post(tmp_path, waves)
+    assert found["runts"] == 1
+
+
+def test_narrow_pulse(tmp_path):
+    found = post(tmp_path, waveform(extra=[180.0, 181.0]))
+    assert found["runts"] == 2
+
+
+def test_both_low(tmp_path):
+    found = post(tmp_path, waveform(skew=(0.22, 0.0)))
+    assert found["plate_high_min_frac"] == pytest.approx(0.39, abs=1e-3)
+
+
+@pytest.mark.parametrize("skew", [(0.1, 0.3), (0.3, 0.1)])
+def test_lower_pair(tmp_path, skew):
+    found = post(tmp_path, waveform(skew=skew))
+    assert found["plate_high_min_frac"] == pytest.approx(0.35, abs=1e-3)
+
+
+@pytest.mark.parametrize("extra", [[104.0, 106.0], [234.0, 236.0]])
+def test_worst_stop(tmp_path, extra):
+    found = post(tmp_path, waveform(extra=extra))
+    assert found["edges_after_stop"] == 3
+    assert found["stop_delay_ns"] == pytest.approx(6.0, abs=1e-3)
+
+
+def missing_file(folder):
+    pass
+
+
+def missing_column(folder):
+    write(folder, waveform(), HEADER.replace(" v(clk2)", ""))
+
+
+def garbled(folder):
+    write(folder, waveform())
+    lines = (folder / "osc.txt").read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 3)
+    (folder / "osc.txt").write_text("\n".join(lines) + "\n")
+
+
+def not_finite(folder):
+    waves = waveform()
+    waves["v(clkb2)"][700] = np.nan
+    write(folder, waves)
+
+
+def decreasing_time(folder):
+    waves = waveform()
+    waves["time"][[600, 601]] = waves["time"][[601, 600]]
+    write(folder, waves)
+
+
+def one_stop(folder):
+    write(folder, waveform(runs=RUNS[:1]))
+
+
+def flat_plate(folder):
+    waves = waveform()
+    waves["v(clk2)"] = np.zeros_like(waves["time"])
+    write(folder, waves)
+
+
+@pytest.mark.parametrize(
+    "build", [missing_file, missing_column, garbled, not_finite, decreasing_time, one_stop, flat_plate]
+)
+def test_bad_file(tmp_path, build):
+    build(tmp_path)
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert len(result.stderr.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_VDD"])
+def test_missing_environment(tmp_path, name):
+    write(tmp_path, waveform())
+    if name == "SIGNOFF_DIR":
+        result = run(None)
+    else:
+        result = run(tmp_path, vdd=None)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert name in result.stderr
+
+
+def test_example():
+    if not EXAMPLE.exists():
+        pytest.skip(f"{EXAMPLE} is missing; run signoff sim signoff/posboost.toml osc")
+    found = figures(run(EXAMPLE.parent, vdd=3.0))
+    assert found["stops"] == 9
+    assert found["runts"] == 0
+    assert found["edges_after_stop"] <= 1
+    assert 0.4 <= found["plate_high_min_frac"] <= 0.6
