@@ -1,4 +1,3 @@
-import math
 import subprocess
 import sys
 from pathlib import Path
@@ -6,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from posboost.analysis import kit, sizing
+from printed import figure, figures
 
 ROOT = Path(__file__).resolve().parents[1]
 LAYOUT = ROOT / "build" / "gds" / "pump_doubler.gds"
@@ -23,34 +23,6 @@ SAMPLE = (
 )
 
 
-def figures(output, bench="doubler", corner=CORNER):
-    """The name=value pairs that signoff sim prints for one bench and corner, as text."""
-    prefix = f"{bench} {corner}:"
-    for line in output.splitlines():
-        if not line.startswith(prefix):
-            continue
-        found = {}
-        for pair in line[len(prefix):].split(","):
-            name, equals, value = pair.strip().partition("=")
-            if not equals or not name or not value:
-                raise ValueError(f"cannot read {pair.strip()!r} in {line!r}")
-            found[name] = value
-        return found
-    raise ValueError(f"no figures for {bench} at {corner} in the output")
-
-
-def figure(found, name):
-    if name not in found:
-        raise ValueError(f"{name} is missing")
-    try:
-        value = float(found[name])
-    except ValueError:
-        raise ValueError(f"{name} = {found[name]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{name} = {found[name]!r} is not a number")
-    return value
-
-
 def refined(corner=CORNER):
     """The refined hand figures of doc/hand_analysis.rst at one corner: step in mV, charge in pC."""
     by_name = {entry.name: entry for entry in kit.corners()}
@@ -61,7 +33,7 @@ def refined(corner=CORNER):
 def errors(output, hand=None):
     """Relative differences of the simulated step and charge per edge from the refined hand figures."""
     hand_step, hand_charge = refined() if hand is None else hand
-    found = figures(output)
+    found = figures(output, "doubler", CORNER)
     return (figure(found, "step_per_edge_mv") / hand_step - 1,
             figure(found, "charge_per_edge_pc") / hand_charge - 1)
 

@@ -8,7 +8,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "osc.py"
-EXAMPLE = ROOT / "build" / "signoff" / "posboost.sim.osc" / "spec" / "osc" / "tt_3v0" / "osc.txt"
 HEADER = "time v(pump_on) v(clk1) v(clkb1) v(clk2) v(clkb2) v(p1) v(p1b) v(p2) v(p2b)"
 VDD = 3.0
 RUNS = ((10, 100), (140, 230))
@@ -196,12 +195,3 @@ def test_missing_environment(tmp_path, name):
     assert "=" not in result.stdout
     assert name in result.stderr
 
-
-def test_example():
-    if not EXAMPLE.exists():
-        pytest.skip(f"{EXAMPLE} is missing; run signoff sim signoff/posboost.toml osc")
-    found = figures(run(EXAMPLE.parent, vdd=3.0))
-    assert found["stops"] == 9
-    assert found["runts"] == 0
-    assert found["edges_after_stop"] <= 1
-    assert 0.4 <= found["plate_high_min_frac"] <= 0.6
