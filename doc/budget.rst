@@ -9,10 +9,13 @@ work is added.
 Doubler
 -------
 
-The ``doubler`` bench is one transient of 1 us with four ``pump_doubler``
-instances, two free-running and two clamped.
+The ``doubler`` bench is one transient of 500 ns with three pumps, each an
+extracted ``pump_osc``, ``pump_clk`` and two ``pump_doubler``. Its rows
+(``pump_fwd_bias_51``, ``pump_fwd_bias_54``, ``pump_fwd_bias_start``) make
+``signoff run`` run it at the six corners, and ``tests/test_doubler.py`` runs
+it once more at tt_3v6.
 
-.. list-table:: CPU time per corner on the extracted netlist, in seconds
+.. list-table:: CPU time per corner on the extracted netlists, in seconds
    :header-rows: 1
    :widths: 25 25 25
 
@@ -20,35 +23,70 @@ instances, two free-running and two clamped.
      - analysis
      - total
    * - tt_3v0
-     - 1.07
-     - 1.52
+     - 17.5
+     - 18.4
    * - tt_3v6
-     - 1.08
-     - 1.39
+     - 19.1
+     - 19.9
    * - ss_3v0
-     - 1.17
-     - 1.52
+     - 19.2
+     - 20.1
    * - ss_3v6
-     - 1.06
-     - 1.51
+     - 18.9
+     - 19.8
    * - ff_3v0
-     - 1.08
-     - 1.44
+     - 21.0
+     - 21.9
    * - ff_3v6
-     - 1.14
-     - 1.46
+     - 23.3
+     - 24.2
 
-The slowest corner is ss_3v0 at 1.17 s of analysis and 1.52 s in all. The six
-corners take under 10 s together, about 0.15 CPU-minutes, which leaves the
-projected CI total unchanged. The bench gates nothing, so ``signoff run`` does
-not run it and CI spends no time on it apart from the single corner that
-``tests/test_doubler.py`` runs.
-
-The times are ngspice's "Total analysis time" and "Total elapsed time" lines in
+The slowest corner is ff_3v6 at 24.2 s. The times are ngspice's "Total
+analysis time" and "Total elapsed time" lines in
 ``build/signoff/posboost.sim.doubler/spec/doubler/CORNER/run.log``, from
-``signoff sim signoff/posboost.toml doubler`` at commit 5d2b12c. Every ngspice
-run has one thread, and signoff ran the six corners side by side on an 8-core
-machine, so the totals include some contention.
+``signoff sim signoff/posboost.toml doubler`` at commit c246d56, with the six
+corners side by side on an 8-core machine.
+
+Oscillator
+----------
+
+The ``osc`` bench is one transient of 935 ns of the extracted ``pump_osc`` and
+``pump_clk`` with two extracted ``pump_doubler`` loads, and its post script
+reads the waveforms that the deck writes. ``signoff run`` runs it at the six
+corners for its four rows, and ``tests/test_osc.py`` runs it once more at
+tt_3v0.
+
+.. list-table:: CPU time per corner, in seconds
+   :header-rows: 1
+   :widths: 50 50
+
+   * - corner
+     - user time
+   * - tt_3v0
+     - 33.8
+   * - tt_3v6
+     - 34.0
+   * - ss_3v0
+     - 33.8
+   * - ss_3v6
+     - 30.6
+   * - ff_3v0
+     - 30.7
+   * - ff_3v6
+     - 33.5
+
+The deck quits from its control block, so ngspice prints no run time. The
+times are the user time of ``signoff sim signoff/posboost.toml osc --corner
+CORNER`` under ``/usr/bin/time``, one corner after another, at commit c246d56.
+The slowest corner is tt_3v6 at 34.0 s.
+
+Projected total
+---------------
+
+The two benches take about 6 CPU-minutes in ``signoff run`` and 1 more in
+pytest. A clean clone's ``.ci/run`` at commit b986d1e took 2 min 6 s and 7 min
+38 s of user time on the 8-core machine, so on 2 cores it needs about 4 to
+5 minutes, well under the 50 minute mark.
 
 Hand analysis
 -------------

@@ -32,15 +32,19 @@ part is named and stands in ``signoff/pending`` until it lands.
      - Two interleaved doublers with two 0.2 pF flying capacitors each, a
        synchronous stop that launches no extra edge, a loop delay under 5 ns
        at ff_3v6, and a ripple budget counted in whole edges.
-     - The ``doubler`` bench prints the step per edge beside the hand figure
-       (``signoff sim``, gates nothing). ``vpp_ripple`` at ff_3v6 and the
-       loop-delay figure of ``pump_load`` (not built yet).
+     - ``pump_osc`` stops at the next clock edge, and the ``osc`` bench
+       counts at most one plate edge after each of nine stops
+       (``pump_osc_stop_edges``, ``pump_osc_runts``). The ``doubler`` bench
+       prints the step and charge per edge, which ``tests/test_doubler.py``
+       holds against the refined hand figures. ``vpp_ripple`` at ff_3v6 and
+       the loop-delay figure of ``pump_load`` (not built yet).
    * - R4
      - A non-overlap gap drains VPP into the flying nodes
-     - The two bottom plates of a doubler are driven with complementary
-       edges that cross near mid-rail, so both are never low together.
-     - The edge-dip figure of ``pump_load`` at ff_3v6 and ``vpp_noise_min``
-       at ss_3v0, with ``pump_clk`` (not built yet).
+     - ``pump_clk`` drives the two plates of a doubler from matched chains
+       tied by a cross-coupled pair, so they cross together near mid-rail.
+     - ``pump_clk_both_low`` in the ``osc`` bench (the higher plate stays at
+       0.40 VDD or more). The edge-dip figure of ``pump_load`` at ff_3v6 and
+       ``vpp_noise_min`` at ss_3v0 (not built yet).
    * - R5
      - A smooth Verilog-A model misses the ripple
      - A charge-packet model with the measured loop delay, the edge in
@@ -100,11 +104,7 @@ part is named and stands in ``signoff/pending`` until it lands.
        whole refresh bursts. ``latch_offset`` is printed signed and model
        errors as magnitudes. ``read_signal_corners`` judges the extreme
        corners.
-     - The ``doubler`` bench prints the output well's forward bias
-       (``fwd_bias_v``, ``signoff sim`` only): 0.05 V at ss_3v0, under the
-       0.3 V bound, but 0.57 to 0.70 V at the 3.6 V corners, which stays open
-       in ``signoff/pending`` until ``pump_clk`` sets the edge rate. The
-       rest waits for ``dram_rd``, ``dram_wd``, ``dram_tile`` and the
+     - The output wells' forward bias at 3.0 V is R16. The rest waits for ``dram_rd``, ``dram_wd``, ``dram_tile`` and the
        ``write``, ``sense``, ``pump_start``, ``pump_load`` and ``pump_idle``
        benches, and for the ``bl_wl_short`` fault (not built yet).
 
@@ -180,3 +180,43 @@ the plan does not cover.
        commit c2bb9da).
      - not built yet
      - ``pump_load`` must show the capacity at ss_3v0 and ff_3v0.
+
+First measurements
+------------------
+
+The first doubler's bench raised two more findings, R16 and R17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - finding
+     - what the design does
+     - covered by
+   * - R16
+     - On ideal 0.5 ns edges the extracted doubler forward-biased a p+
+       junction in an output well by 0.57 to 0.70 V in regulation at 3.6 V
+       and 0.84 to 0.98 V during start-up. The kit's models lack the vertical
+       PNP, so no other row sees the injection.
+     - ``pump_clk``'s last pull-up is 2 um wide, which limits the plate's
+       current and so the flying node's overshoot over VPP. In regulation
+       the peak is 0.04 to 0.18 V at every corner. From VPP = VDD it is 0.45
+       to 0.62 V, and three recorded attempts (a weaker pull-up, wider
+       switches, a well rail from a third doubler) reached 0.40 V at best and
+       cost the 3.0 V charge (``doc/pump_clk.rst``, Start-up).
+     - ``pump_fwd_bias_51`` and ``pump_fwd_bias_54``, met.
+       ``pump_fwd_bias_start``, pending with its attempts in
+       ``out_of_reach``.
+   * - R17
+     - At 3.0 V the step per edge was 0.2 to 0.6 of the hand figure (2.36 mV
+       at ff_3v0), from the flying node's parasitic capacitance and
+       conduction during the edge, so the capacity at ff_3v0 rests on the
+       oscillator and the load.
+     - The two plates of a doubler are kept together, because a plate that
+       leads loses charge to VPP or VDD. On the extracted clocks the charge
+       per edge at 5.1 V is 43% to 67% of the refined figure at 3.0 V and
+       95% to 97% at 3.6 V, and at ff_3v0 it is 0.039 pC, 6.7 uA at
+       42.6 MHz.
+     - The ``doubler`` bench and ``tests/test_doubler.py`` at tt_3v6.
+       ``vpp_load_min`` at ff_3v0 with ``pump_load`` (not built yet).

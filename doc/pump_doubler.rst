@@ -70,6 +70,7 @@ strapped down on metal4, and the second is mirrored so that both bottom-plate
 tabs, which carry the CLK and CLKB pins, face outwards. The inner nets FA, FB,
 WA and WB are labelled in the top cell for the benches.
 
-The cell measures 897 um2 (``pump_doubler.area_um2``). Its behaviour at every
-corner, and the open item on the well's forward bias at 3.6 V, are in
-``doc/hand_analysis.rst``.
+The cell measures 897 um2 (``pump_doubler.area_um2``). Its figures on the
+extracted ``pump_osc`` and ``pump_clk``, with the output wells' forward bias in
+regulation and during start-up, are in ``doc/pump_clk.rst``, and the hand
+figures beside them in ``doc/hand_analysis.rst``.

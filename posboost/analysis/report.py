@@ -306,6 +306,23 @@ def render(data, source):
         [(name, f"{row['fwd_extracted']:.3f}", f"{row['fwd_schematic']:.3f}") for name, row in recorded.DOUBLER.items()],
         (34, 33, 33))
 
+    values["clocked_run"] = recorded.CLOCKED_RUN
+    values["clocked_steps"] = _table(
+        ("corner", "refined step (mV)", "step (mV)", "step / refined", "refined charge (pC)", "charge (pC)",
+         "charge / refined"),
+        [(name, f"{row['refined_step'] * 1e3:.2f}", f"{recorded.CLOCKED[name]['step']:.2f}",
+          _ratio(recorded.CLOCKED[name]["step"], row["refined_step"] * 1e3), f"{row['refined_charge'] * 1e12:.3f}",
+          f"{recorded.CLOCKED[name]['charge']:.3f}", _ratio(recorded.CLOCKED[name]["charge"], row["refined_charge"] * 1e12))
+         for name, row in data["pump"].items()])
+    values["clocked_bias"] = _table(
+        ("corner", "VPP held at 5.1 V (V)", "VPP held at 5.4 V (V)", "from VPP = VDD (V)"),
+        [(name, f"{row['fwd_51']:.3f}", f"{row['fwd_54']:.3f}", f"{row['fwd_start']:.3f}")
+         for name, row in recorded.CLOCKED.items()])
+    values["clocked_frequency"] = _table(
+        ("corner", "stage (ns)", "hand, 1 / (56 t) (MHz)", "extracted (MHz)", "extracted / hand"),
+        [(name, f"{row['stage']:.3f}", f"{1e3 / (56 * row['stage']):.1f}", f"{row['freq']:.1f}",
+          _ratio(row["freq"], 1e3 / (56 * row["stage"]))) for name, row in recorded.CLOCKED.items()])
+
     budget = data["budget"]
     values["budget"] = _table(
         ("term", "mV"),
