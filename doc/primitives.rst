@@ -111,3 +111,24 @@ and ``signoff run`` must then fail drc on this cell.
 
 The areas are the ``area_um2`` figures of ``signoff run
 signoff/posboost.toml`` under ``.ci/run`` on a clean clone at commit dac8760.
+
+Rows
+----
+
+A logic-like cell can be given as a device list in ``cells/NAME/devices.py``:
+its ports, and for each device a name, the device, W, L, fingers, drain, gate
+and source. ``posboost.devices`` checks the list, every size against the
+table above, and every port and label against the devices. The body is
+implied, VSS for an nFET and VDD for a pFET. ``python -m posboost.schematic
+cells/NAME`` writes the cell's xschem schematic from the list, with a label
+on every pin, and the file says that it is generated.
+
+``posboost.primitives.rows.block`` draws the same list. The nFETs stand in a
+lower row and the pFETs in an upper row inside one n-well, whose n-well ring
+is tied to VDD, and the whole cell sits in a p-tap ring. Every net has one
+metal3 track in the channel between the rows, and every terminal rises to its
+track on metal2. Each device takes the leftmost place where its three risers
+keep 600 nm from all others, so the cell grows in width with its device
+count and every net's track runs the length of its devices. ``pump_osc`` and
+``pump_clk`` are drawn this way, and ``prim_rows`` (an inverter, a NAND2 and
+a MOS capacitor, 433 um2) holds the generator to drc, lvs and pex alone.

@@ -1,4 +1,10 @@
 import math
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def figures(output, bench, corner):
@@ -27,3 +33,17 @@ def figure(found, name):
     if not math.isfinite(value):
         raise ValueError(f"{name} = {found[name]!r} is not a number")
     return value
+
+
+def simulate(bench, corner, layout):
+    """What signoff sim prints for one bench at one corner, on the extracted netlists."""
+    if not layout.exists():
+        pytest.fail(f"{layout} is missing; run make gds")
+    command = ["signoff", "sim", "signoff/posboost.toml", bench, "--corner", corner]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
+    output = result.stdout + result.stderr
+
+    # signoff sim exits with 1 while a row of the bench is missed, such as the start-up forward bias
+    assert result.returncode in (0, 1), output
+    assert "Extracted netlists" in output, output
+    return output

@@ -1,11 +1,10 @@
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
 from posboost.analysis import kit, sizing
-from printed import figure, figures
+from printed import figure, figures, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 LAYOUT = ROOT / "build" / "gds" / "pump_doubler.gds"
@@ -39,16 +38,7 @@ def errors(output, hand=None):
 
 
 def test_step_and_charge_match_hand():
-    if not LAYOUT.exists():
-        pytest.fail(f"{LAYOUT} is missing; run make gds")
-
-    command = ["signoff", "sim", "signoff/posboost.toml", "doubler", "--corner", CORNER]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
-    output = result.stdout + result.stderr
-
-    # signoff sim exits with 1 while a row of this bench is missed, such as the start-up forward bias
-    assert result.returncode in (0, 1), output
-    assert "Extracted netlists" in output, output
+    output = simulate("doubler", CORNER, LAYOUT)
 
     step, charge = errors(output)
     assert abs(step) <= TOLERANCE, f"step per edge is {step:+.0%} from the refined hand figure\n{output}"

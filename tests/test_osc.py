@@ -1,10 +1,9 @@
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from printed import figure, figures
+from printed import figure, figures, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 LAYOUT = ROOT / "build" / "gds" / "pump_osc.gds"
@@ -38,14 +37,7 @@ def frequency_error(output, corner=CORNER):
 
 
 def test_frequency_matches_one_stage():
-    if not LAYOUT.exists():
-        pytest.fail(f"{LAYOUT} is missing; run make gds")
-
-    command = ["signoff", "sim", "signoff/posboost.toml", "osc", "--corner", CORNER]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
-    output = result.stdout + result.stderr
-    assert result.returncode in (0, 1), output
-    assert "Extracted netlists" in output, output
+    output = simulate("osc", CORNER, LAYOUT)
 
     error = frequency_error(output)
     assert abs(error) <= TOLERANCE, f"frequency is {error:+.0%} from the one-stage figure\n{output}"

@@ -5,6 +5,7 @@ import klayout.db as db
 import pytest
 
 from posboost.devices import check, load
+from posboost.primitives.route import check_pitch
 from posboost.primitives.rows import RISER_PITCH, block
 from posboost.schematic import text
 from posboost.tech import LAYERS
@@ -106,3 +107,14 @@ def test_schematic_labels_every_pin():
 def test_committed_schematic_is_current():
     ports, devices, labels = load(CELL)
     assert (CELL / "prim_rows.sch").read_text() == text("prim_rows", ports, devices, labels)
+
+
+@pytest.mark.parametrize("xs", [[0, 595], [595, 0], [1200, 0, 595]])
+def test_risers_just_under_the_pitch_are_refused(xs):
+    with pytest.raises(ValueError, match="closer than 600 nm"):
+        check_pitch(xs, 600, "cell: ")
+
+
+@pytest.mark.parametrize("xs", [[0, 600], [600, 0], [1200, 0, 600], []])
+def test_risers_at_the_pitch_pass(xs):
+    check_pitch(xs, 600)

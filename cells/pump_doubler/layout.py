@@ -4,7 +4,7 @@ from posboost.primitives.mim import cap_mim_m3_1
 from posboost.primitives.mos import nfet_g5v0d10v5, pfet_g5v0d10v5
 from posboost.primitives.place import body, cover, guard, row, well
 from posboost.primitives.rings import RING_WIDTH
-from posboost.primitives.route import label, pin, rect, riser, square, stack
+from posboost.primitives.route import check_pitch, label, pin, rect, riser, square, stack
 from posboost.tech import RULES
 
 GAP = 1200                # between devices in a row
@@ -83,10 +83,7 @@ def build(layout):
             risers.append((x, y, net))
     for side, ring in wells.items():
         risers.append((ring_x[side], ring.port("outer")[1].top - RING_WIDTH // 2, "W" + side))
-    xs = sorted(x for x, _, _ in risers)
-    for a, b in zip(xs, xs[1:]):
-        if b - a < RISER_PITCH:
-            raise ValueError(f"risers at x = {a} and {b} nm are closer than {RISER_PITCH} nm")
+    check_pitch([x for x, _, _ in risers], RISER_PITCH)
 
     spans = {}
     for x, y, net in risers:

@@ -109,3 +109,11 @@ def riser(cell, x, y_from, y_to, end="met3", width=300):
     half = width // 2 // GRID * GRID
     rect(cell, "met2", db.Box(x - half, low // GRID * GRID, x + half, -(-high // GRID) * GRID))
     return top
+
+
+def check_pitch(xs, pitch, where=""):
+    """Refuse riser positions closer than pitch; where names the cell in the message."""
+    ordered = sorted(xs)
+    for a, b in zip(ordered, ordered[1:]):
+        if b - a < pitch:
+            raise ValueError(f"{where}risers at x = {a} and {b} nm are closer than {pitch} nm")

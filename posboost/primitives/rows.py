@@ -7,7 +7,7 @@ from ..tech import snap_up
 from .mos import mos
 from .place import body, cover, guard, place, well
 from .rings import RING_WIDTH
-from .route import label, pin, rect, riser
+from .route import check_pitch, label, pin, rect, riser
 
 GAP = 800                 # between device bodies in a row
 WELL_MARGIN = 400         # pFET body to the n-well ring
@@ -106,10 +106,7 @@ def block(layout, name, ports, devices, labels=()):
         outer = ring.port("outer")[1]
         risers.append((outer.left + RING_TAP, outer.bottom + RING_TAP, "VDD"))
 
-    xs = sorted(x for x, _, _ in risers)
-    for a, b in zip(xs, xs[1:]):
-        if b - a < RISER_PITCH:
-            raise ValueError(f"{name}: risers at x = {a} and {b} nm are closer than {RISER_PITCH} nm")
+    check_pitch([x for x, _, _ in risers], RISER_PITCH, f"{name}: ")
 
     # risers and tracks
     spans = {}

@@ -11,7 +11,7 @@ posboost is a Python library of SKY130 thick-oxide layout primitives, and two bl
 | magic, netgen | extraction, DRC and LVS under signoff |
 | klayout and its Python module | layout generation and DRC |
 | Python 3.11 with numpy, scipy, spicelib and pytest | the library and its tests |
-| make, patch | the build and the planted faults |
+| make, patch | the build and the planted faults; `.ci/run` installs them with apt-get where they are missing |
 | `signoff` | the sign-off command |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending`.
