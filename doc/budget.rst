@@ -83,10 +83,11 @@ The slowest corner is tt_3v6 at 34.0 s.
 Projected total
 ---------------
 
-The two benches take about 6 CPU-minutes in ``signoff run`` and 1 more in
-pytest. A clean clone's ``.ci/run`` at commit b986d1e took 2 min 6 s and 7 min
-38 s of user time on the 8-core machine, so on 2 cores it needs about 4 to
-5 minutes, well under the 50 minute mark.
+The two benches take about 5.5 CPU-minutes in ``signoff run`` and 1 more in
+pytest. A clean clone's ``.ci/run`` at commit b738419 took 2 min 19 s and
+6 min 48 s of user time on the 8-core machine, of which ``signoff run``'s spec
+group took 49 s, so on 2 cores CI needs about 4 minutes, well under the 50
+minute mark.
 
 Hand analysis
 -------------

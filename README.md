@@ -22,7 +22,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` 
 
 `make` builds every GDS and netlist into `build/`.
 
-A logic-like cell can be given as a device list in `cells/NAME/devices.py` (`PORTS`, `DEVICES` and `LABELS`, checked by `posboost.devices`). `python -m posboost.schematic cells/NAME` writes its `NAME.sch`, which is committed and never edited by hand, and its `layout.py` calls `posboost.primitives.rows.block`.
+A logic-like cell can be given as a device list in `cells/NAME/devices.py` (`PORTS`, `DEVICES` and `LABELS`, checked by `posboost.devices`). `python -m posboost.schematic cells/NAME` writes its `NAME.sch`, which is committed beside the list and changed only through it, and its `layout.py` calls `posboost.primitives.rows.block`.
 
 `make test` runs pytest, the hand analysis's ngspice comparisons into `build/hand/`, then `signoff run signoff/posboost.toml`, and then prints `signoff/pending`. It fails when pytest fails, when a comparison cannot run, or when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR.
 
