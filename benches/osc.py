@@ -6,7 +6,9 @@ from pathlib import Path
 import numpy as np
 
 PLATES = ["v(clk1)", "v(clkb1)", "v(clk2)", "v(clkb2)"]
-COLUMNS = ["time", "v(pump_on)"] + PLATES
+PHASES = ["v(p1)", "v(p2)", "v(p1b)", "v(p2b)"]
+COLUMNS = ["time", "v(pump_on)"] + PLATES + PHASES
+SETTLE = 20e-9
 
 
 def crossings(time, value, level):
@@ -24,6 +26,25 @@ def pair_low(first, second):
     fraction = difference[index] / (difference[index] - difference[index + 1])
     cross = first[index] + fraction * (first[index + 1] - first[index])
     return min(np.maximum(first, second).min(), cross.min(initial=math.inf))
+
+
+def phases(time, waves, vdd, start, stop):
+    """Delay of the rise of P2, P1B and P2B after each rise of P1 in the first run, in degrees of P1's period."""
+    window = (time > start + SETTLE) & (time < stop)
+    edges, rising, _ = crossings(time[window], waves["v(p1)"][window], vdd / 2)
+    starts = edges[rising]
+    if len(starts) < 3:
+        sys.exit(f"osc.py: v(p1) rises {len(starts)} times in the first run, at least 3 are needed")
+    period = np.median(np.diff(starts))
+    found = {}
+    for name in PHASES[1:]:
+        edges, rising, _ = crossings(time[window], waves[name][window], vdd / 2)
+        rises = edges[rising]
+        delays = [rises[rises > start][0] - start for start in starts[:-1] if (rises > start).any()]
+        if not delays:
+            sys.exit(f"osc.py: {name} does not rise after v(p1) in the first run")
+        found[name] = 360 * np.median(delays) / period
+    return found
 
 
 def runts(time, value, vdd):
@@ -115,11 +136,19 @@ def main():
         pair_low(waves["v(clk2)"][window], waves["v(clkb2)"][window]),
     )
 
+    # quadrature over the first run
+    first = rises[rises < falls[0]]
+    if len(first) == 0:
+        sys.exit("osc.py: pump_on does not rise before its first fall")
+    quadrature = phases(time, waves, vdd, first[-1], falls[0])
+
     print(f"plate_high_min_frac = {margin / vdd:.4f}")
     print(f"stops = {len(falls)}")
     print(f"edges_after_stop = {most}")
     print(f"stop_delay_ns = {delay * 1e9:.4f}")
     print(f"runts = {sum(runts(time, waves[name], vdd) for name in PLATES)}")
+    for name in PHASES[1:]:
+        print(f"phase_{name[2:-1]}_deg = {quadrature[name]:.2f}")
 
 
 if __name__ == "__main__":

@@ -23,12 +23,10 @@ vclamp vpp vss {vclamp}
 
 .tran 20p 935n
 
-* frequency and phase over the first run
+* frequency over the first run; benches/osc.py gives the phases
 .meas tran p1_rise_a when v(p1)={vdd/2} rise=2
 .meas tran p1_rise_b when v(p1)={vdd/2} rise=6
-.meas tran p2_rise_a when v(p2)={vdd/2} rise=2
 .meas tran freq_mhz param='4/(p1_rise_b-p1_rise_a)/1e6'
-.meas tran phase_deg param='(p2_rise_a-p1_rise_a)*freq_mhz*1e6*360'
 
 * one ring stage with its own load
 .meas tran stage_a when v(xosc.r1)={vdd/2} fall=10

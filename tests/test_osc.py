@@ -17,9 +17,10 @@ RING_PERIODS = 4
 TOLERANCE = 0.35
 
 SAMPLE = (
-    "osc tt_3v0: p1_rise_a=4.8824e-08, p1_rise_b=1.6503e-07, p2_rise_a=5.5967e-08, freq_mhz={freq}, "
-    "phase_deg=88.52, stage_a=8.0852e-08, stage_b=8.1392e-08, stage_ns={stage}, idd_run_ua=374.48, "
-    "idd_stop_ua=0.0086, plate_high_min_frac=0.4242, stops=9, edges_after_stop=1, stop_delay_ns=3.5075, runts=0\n"
+    "osc tt_3v0: p1_rise_a=4.8824e-08, p1_rise_b=1.6503e-07, freq_mhz={freq}, "
+    "stage_a=8.0852e-08, stage_b=8.1392e-08, stage_ns={stage}, idd_run_ua=374.48, "
+    "idd_stop_ua=0.0086, plate_high_min_frac=0.4242, stops=9, edges_after_stop=1, stop_delay_ns=3.5075, runts=0, "
+    "phase_p2_deg=88.48, phase_p1b_deg=181.88, phase_p2b_deg=272.47\n"
     "Not a sign-off. Extracted netlists; runs in build/signoff/posboost.sim.osc/spec\n"
 )
 
@@ -48,6 +49,8 @@ def test_frequency_matches_one_stage():
     assert figure(found, "runts") == 0, output
     assert figure(found, "edges_after_stop") <= 1, output
     assert 0.4 <= figure(found, "plate_high_min_frac") <= 0.6, output
+    for name, quarter in (("phase_p2_deg", 90), ("phase_p1b_deg", 180), ("phase_p2b_deg", 270)):
+        assert abs(figure(found, name) - quarter) <= 10, output
 
 
 def test_missing_layout_fails(monkeypatch, tmp_path):

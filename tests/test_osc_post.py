@@ -34,7 +34,7 @@ def plate_edges(runs, offset, launched):
     return edges
 
 
-def waveform(runs=RUNS, end=270, skew=(0.0, 0.0), extra=(), vdd=VDD):
+def waveform(runs=RUNS, end=270, skew=(0.0, 0.0), extra=(), vdd=VDD, swap=False):
     """Ideal trapezoid plates; each clkb lags its clk by its skew, in ns, and extra edges go on clk2."""
     time = np.arange(0, end, STEP)
     pump = [edge for run in runs for edge in run]
@@ -44,8 +44,12 @@ def waveform(runs=RUNS, end=270, skew=(0.0, 0.0), extra=(), vdd=VDD):
     for number, edges in enumerate((clk1, clk2), start=1):
         waves[f"v(clk{number})"] = vdd * ramps(time, edges, 1.0)
         waves[f"v(clkb{number})"] = vdd * (1 - ramps(time, np.add(edges, skew[number - 1]), 1.0))
-    for name in ("v(p1)", "v(p1b)", "v(p2)", "v(p2b)"):
-        waves[name] = np.zeros_like(time)
+    phase_edges = {1: plate_edges(runs, 1.0, launched=True), 2: plate_edges(runs, 3.5, launched=False)}
+    for number, edges in phase_edges.items():
+        waves[f"v(p{number})"] = vdd * ramps(time, edges, 0.5)
+        waves[f"v(p{number}b)"] = vdd * (1 - ramps(time, edges, 0.5))
+    if swap:
+        waves["v(p2)"], waves["v(p2b)"] = waves["v(p2b)"], waves["v(p2)"]
     return waves
 
 
@@ -72,7 +76,8 @@ def figures(result):
     for line in result.stdout.splitlines():
         name, _, value = line.partition(" = ")
         found[name] = float(value)
-    assert sorted(found) == ["edges_after_stop", "plate_high_min_frac", "runts", "stop_delay_ns", "stops"]
+    assert sorted(found) == ["edges_after_stop", "phase_p1b_deg", "phase_p2_deg", "phase_p2b_deg", "plate_high_min_frac",
+                             "runts", "stop_delay_ns", "stops"]
     return found
 
 
@@ -195,3 +200,23 @@ def test_missing_environment(tmp_path, name):
     assert "=" not in result.stdout
     assert name in result.stderr
 
+
+def test_phases_in_quadrature(tmp_path):
+    found = post(tmp_path, waveform())
+    assert found["phase_p2_deg"] == pytest.approx(90, abs=1)
+    assert found["phase_p1b_deg"] == pytest.approx(180, abs=1)
+    assert found["phase_p2b_deg"] == pytest.approx(270, abs=1)
+
+
+def test_swapped_second_phase_reads_as_lagging(tmp_path):
+    found = post(tmp_path, waveform(swap=True))
+    assert found["phase_p2_deg"] == pytest.approx(270, abs=1)
+    assert found["phase_p2b_deg"] == pytest.approx(90, abs=1)
+
+
+def test_missing_phase_column(tmp_path):
+    write(tmp_path, waveform(), HEADER.replace(" v(p2b)", ""))
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert "v(p2b)" in result.stderr
