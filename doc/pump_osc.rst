@@ -73,8 +73,10 @@ Figures
 
 The ``osc`` bench runs the extracted ``pump_osc`` and ``pump_clk`` with the
 two extracted ``pump_doubler`` loads held at 5.1 V. The figures below are from
-``signoff sim signoff/posboost.toml osc`` at commit c246d56. The frequency is
-that of P1 over four periods, and the phase is the delay from P1 to P2. The
+``signoff sim signoff/posboost.toml osc`` at commit c246d56, and the phases
+from the same command at commit 25cf2c2, where only the bench's phase figures
+changed. The frequency is that of P1 over four periods, and each phase is the
+median delay of a signal's rise after a rise of P1 in the first run. The
 stage delay is from the fall of R1 to the rise of R2, and the hand figure is
 1 / (56 t) for seven stages, two passes of the ring a ring period and four
 ring periods a phase period. The supply current is that of ``pump_osc`` and
@@ -87,7 +89,7 @@ ring periods a phase period. The supply current is that of ``pump_osc`` and
    * - corner
      - frequency (MHz)
      - hand (MHz)
-     - phase (deg)
+     - P2, P1B, P2B after P1 (deg)
      - stage (ns)
      - running (uA)
      - stopped (nA)
@@ -96,7 +98,7 @@ ring periods a phase period. The supply current is that of ``pump_osc`` and
    * - tt_3v0
      - 34.4
      - 33.0
-     - 88.5
+     - 88.5, 181.9, 272.5
      - 0.541
      - 374
      - 8.6
@@ -105,7 +107,7 @@ ring periods a phase period. The supply current is that of ``pump_osc`` and
    * - tt_3v6
      - 41.7
      - 40.8
-     - 88.5
+     - 88.5, 182.3, 272.7
      - 0.438
      - 599
      - 8.7
@@ -114,7 +116,7 @@ ring periods a phase period. The supply current is that of ``pump_osc`` and
    * - ss_3v0
      - 28.3
      - 27.6
-     - 88.5
+     - 88.5, 181.9, 272.5
      - 0.648
      - 310
      - 10.8
@@ -123,7 +125,7 @@ ring periods a phase period. The supply current is that of ``pump_osc`` and
    * - ss_3v6
      - 34.4
      - 34.1
-     - 88.5
+     - 88.5, 182.3, 272.7
      - 0.524
      - 504
      - 12.3
@@ -132,7 +134,7 @@ ring periods a phase period. The supply current is that of ``pump_osc`` and
    * - ff_3v0
      - 42.8
      - 40.6
-     - 88.4
+     - 88.4, 182.0, 272.5
      - 0.440
      - 458
      - 6.7
@@ -141,14 +143,15 @@ ring periods a phase period. The supply current is that of ``pump_osc`` and
    * - ff_3v6
      - 51.0
      - 49.5
-     - 88.4
+     - 88.4, 182.5, 272.8
      - 0.361
      - 728
      - 6.7
      - 1
      - 1.58
 
-The frequency stays within ``pump_osc_freq`` (25 to 60 MHz) with 13% to spare
+The phases are within 2.8 degrees of quadrature at every corner, P1B and P2B
+lagging by the one inverter that makes them. The frequency stays within ``pump_osc_freq`` (25 to 60 MHz) with 13% to spare
 at ss_3v0 and 15% at ff_3v6. The hand figure from one stage is 1% to 5% under
 the simulated one, and ``tests/test_osc.py`` holds the two within 35% at
 tt_3v0.
