@@ -55,8 +55,8 @@ bfwdc fwdc vss v=max(max(max(v(xc1.fa)-v(xc1.wa), v(vppc)-v(xc1.wa)), max(v(xc1.
 .meas tran period_a_start when v(pa1)={vdd/2} rise=3
 .meas tran period_a_end when v(pa1)={vdd/2} rise=7
 .meas tran freq_mhz param='4/(period_a_end-period_a_start)/1e6'
-.meas tran iclamp_ua avg i(vclampa) from=200n to={trel-2n}
-.meas tran charge_per_edge_pc param='(iclamp_ua+iload)/(4*freq_mhz*1e6)*1e12'
+.meas tran iclamp_a avg i(vclampa) from=200n to={trel-2n}
+.meas tran charge_per_edge_pc param='(iclamp_a+iload)/(4*freq_mhz*1e6)*1e12'
 
 * step per edge after the release, over one period that starts and ends at the same phase
 .meas tran step_start_v find v(vppa) when v(pa1)={vdd/2} rise=1 td={trel}

@@ -40,7 +40,7 @@ def phases(time, waves, vdd, start, stop):
     for name in PHASES[1:]:
         edges, rising, _ = crossings(time[window], waves[name][window], vdd / 2)
         rises = edges[rising]
-        delays = [rises[rises > start][0] - start for start in starts[:-1] if (rises > start).any()]
+        delays = [rises[rises > rise][0] - rise for rise in starts[:-1] if (rises > rise).any()]
         if not delays:
             sys.exit(f"osc.py: {name} does not rise after v(p1) in the first run")
         found[name] = 360 * np.median(delays) / period

@@ -7,7 +7,9 @@ from typing import NamedTuple
 
 from .primitives.bins import check as check_bin
 
-BODIES = {"nfet_g5v0d10v5": "VSS", "pfet_g5v0d10v5": "VDD"}
+NFET = "nfet_g5v0d10v5"
+PFET = "pfet_g5v0d10v5"
+BODIES = {NFET: "VSS", PFET: "VDD"}
 FIELDS = ("name", "device", "w", "l", "nf", "drain", "gate", "source")
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
 
@@ -89,6 +91,18 @@ def check(ports, devices, labels=()):
         if body not in ports:
             raise ValueError(f"{body} carries device bodies and must be a port")
     return ports, checked, labels
+
+
+def inverter(name, output, input_, n=((1, 1),), p=((2, 1),), length=0.5):
+    """Device-list entries of an inverter; n and p list the (w, nf) of its parallel nFETs and pFETs."""
+    entries = []
+    for index in range(max(len(n), len(p))):
+        for prefix, device, rail, sizes in (("MN", NFET, "VSS", n), ("MP", PFET, "VDD", p)):
+            if index < len(sizes):
+                w, nf = sizes[index]
+                suffix = str(index) if len(sizes) > 1 else ""
+                entries.append((f"{prefix}{name}{suffix}", device, w, length, nf, output, input_, rail))
+    return entries
 
 
 def load(folder):

@@ -16,7 +16,7 @@ TOLERANCE = 0.35
 SAMPLE = (
     "doubler tt_3v6: fwd_bias_51_v=0.15924, fwd_bias_54_v=0.063467, fwd_bias_start_v=0.58329, "
     "vpp_start_400ns_v=5.2415, period_a_start=7.2382e-08, period_a_end=1.688e-07, freq_mhz=41.486, "
-    "iclamp_ua=6.0013e-05, charge_per_edge_pc={charge}, step_start_v=5.1233, step_end_v=5.2029, "
+    "iclamp_a=6.0013e-05, charge_per_edge_pc={charge}, step_start_v=5.1233, step_end_v=5.2029, "
     "step_start=4.0985e-07, step_end=4.3396e-07, step_per_edge_mv={step}\n"
     "Not a sign-off. Extracted netlists; runs in build/signoff/posboost.sim.doubler/spec\n"
 )

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from posboost.devices import check, load
+from posboost.devices import check, inverter, load
 from posboost.primitives.route import check_pitch
 from posboost.primitives.rows import RISER_PITCH, block
 from posboost.schematic import text
@@ -118,3 +118,14 @@ def test_risers_just_under_the_pitch_are_refused(xs):
 @pytest.mark.parametrize("xs", [[0, 600], [600, 0], [1200, 0, 600], []])
 def test_risers_at_the_pitch_pass(xs):
     check_pitch(xs, 600)
+
+
+def test_inverter_entries():
+    assert inverter("A", "Y", "X") == [("MNA", "nfet_g5v0d10v5", 1, 0.5, 1, "Y", "X", "VSS"),
+                                       ("MPA", "pfet_g5v0d10v5", 2, 0.5, 1, "Y", "X", "VDD")]
+
+
+def test_inverter_numbers_parallel_devices_in_pairs():
+    names = [entry[0] for entry in inverter("B", "Y", "X", n=((1, 1),), p=((6, 2), (2, 1)))]
+    assert names == ["MNB", "MPB0", "MPB1"]
+    check("VDD VSS X Y", inverter("B", "Y", "X", n=((1, 1),), p=((6, 2), (2, 1))))

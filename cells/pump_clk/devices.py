@@ -1,15 +1,6 @@
+from posboost.devices import NFET, PFET, inverter
+
 PORTS = "VDD VSS P1 P1B P2 P2B CLK1 CLKB1 CLK2 CLKB2"
-
-N = "nfet_g5v0d10v5"
-P = "pfet_g5v0d10v5"
-
-
-def inverter(name, output, input_, n=((1, 1),), p=((2, 1),)):
-    """n and p list the (w, nf) of parallel devices"""
-    devices = [(f"MN{name}{index}", N, w, 0.5, nf, output, input_, "VSS") for index, (w, nf) in enumerate(n)]
-    devices += [(f"MP{name}{index}", P, w, 0.5, nf, output, input_, "VDD") for index, (w, nf) in enumerate(p)]
-    return devices
-
 
 FIRST = {"n": ((1, 1),), "p": ((2, 1),)}
 SECOND = {"n": ((2, 1),), "p": ((6, 2),)}
@@ -31,7 +22,7 @@ def doubler(number, phase, phase_b):
     devices = plate(clk, clk, phase_b) + plate(clkb, clkb, delayed)
 
     # the phase leads its complement by one inverter in pump_osc, so a gate that is always on delays it by as much
-    devices += [(f"MND{number}", N, 1, 0.5, 1, delayed, "VDD", phase), (f"MPD{number}", P, 2, 0.5, 1, delayed, "VSS", phase)]
+    devices += [(f"MND{number}", NFET, 1, 0.5, 1, delayed, "VDD", phase), (f"MPD{number}", PFET, 2, 0.5, 1, delayed, "VSS", phase)]
     one, other = f"{clk.lower()}_1", f"{clkb.lower()}_1"
     devices += inverter(f"K{number}A", other, one, **KEEPER) + inverter(f"K{number}B", one, other, **KEEPER)
     return devices

@@ -2,7 +2,7 @@ import klayout.db as db
 
 from posboost.primitives.mim import cap_mim_m3_1
 from posboost.primitives.mos import nfet_g5v0d10v5, pfet_g5v0d10v5
-from posboost.primitives.place import body, cover, guard, row, well
+from posboost.primitives.place import body, cover, guard, riser_point, row, well
 from posboost.primitives.rings import RING_WIDTH
 from posboost.primitives.route import check_pitch, label, pin, rect, riser, square, stack
 from posboost.tech import RULES
@@ -19,14 +19,6 @@ CAPM_SPACE = 3380         # between the two capacitors, well past capm.11 to the
 # metal3 tracks above the devices, bottom to top; WA and WB share the lowest one, and VDD and VPP
 # run between the flying nodes so that they do not couple to each other
 TRACKS = ["WELL", "FB", "VDD", "VPP", "FA"]
-
-
-def riser_x(drawn, trans, name):
-    """Where the riser of a port stands: the gate pad's centre, the drain bus's centre, the last source strip."""
-    _, box = drawn.port(name, trans)
-    if name == "S":
-        return box.right - 115, box.center().y
-    return box.center().x // 5 * 5, box.center().y
 
 
 def track(net):
@@ -79,7 +71,7 @@ def build(layout):
     risers = []
     for drawn, trans, ports in nets:
         for name, net in ports.items():
-            x, y = riser_x(drawn, trans, name)
+            x, y = riser_point(drawn, name, trans)
             risers.append((x, y, net))
     for side, ring in wells.items():
         risers.append((ring_x[side], ring.port("outer")[1].top - RING_WIDTH // 2, "W" + side))

@@ -1,37 +1,26 @@
+from posboost.devices import NFET, PFET, inverter
+
 PORTS = "VDD VSS EN PUMP_ON P1 P1B P2 P2B"
 
-N = "nfet_g5v0d10v5"
-P = "pfet_g5v0d10v5"
-
-
-def inverter(name, output, input_, wn=1, wp=2, copies=1):
-    devices = []
-    for index in range(copies):
-        suffix = str(index) if copies > 1 else ""
-        devices += [(f"MN{name}{suffix}", N, wn, 0.5, 1, output, input_, "VSS"),
-                    (f"MP{name}{suffix}", P, wp, 0.5, 1, output, input_, "VDD")]
-    return devices
-
-
 def nand(name, output, a, b):
-    return [(f"MN{name}A", N, 2, 0.5, 1, output, a, f"{name.lower()}_m"),
-            (f"MN{name}B", N, 2, 0.5, 1, f"{name.lower()}_m", b, "VSS"),
-            (f"MP{name}A", P, 2, 0.5, 1, output, a, "VDD"),
-            (f"MP{name}B", P, 2, 0.5, 1, output, b, "VDD")]
+    return [(f"MN{name}A", NFET, 2, 0.5, 1, output, a, f"{name.lower()}_m"),
+            (f"MN{name}B", NFET, 2, 0.5, 1, f"{name.lower()}_m", b, "VSS"),
+            (f"MP{name}A", PFET, 2, 0.5, 1, output, a, "VDD"),
+            (f"MP{name}B", PFET, 2, 0.5, 1, output, b, "VDD")]
 
 
 def gate(name, side, on_n, on_p):
     """transmission gate from side[0] to side[1], on while on_n is high and on_p low"""
     a, b = side
-    return [(f"MN{name}", N, 1, 0.5, 1, b, on_n, a),
-            (f"MP{name}", P, 2, 0.5, 1, b, on_p, a)]
+    return [(f"MN{name}", NFET, 1, 0.5, 1, b, on_n, a),
+            (f"MP{name}", PFET, 2, 0.5, 1, b, on_p, a)]
 
 
 def load(name, node, copies):
     devices = []
     for index in range(copies):
-        devices += [(f"MCN{name}{index}", N, 4, 1, 2, "VSS", node, "VSS"),
-                    (f"MCP{name}{index}", P, 4, 1, 2, "VDD", node, "VDD")]
+        devices += [(f"MCN{name}{index}", NFET, 4, 1, 2, "VSS", node, "VSS"),
+                    (f"MCP{name}{index}", PFET, 4, 1, 2, "VDD", node, "VDD")]
     return devices
 
 
@@ -60,7 +49,8 @@ for node, copies in RING_LOADS.items():
     DEVICES += load(node, node, copies)
 
 # clock to the counter
-DEVICES += inverter("CB", "CKB", "X", 1, 2, copies=2) + inverter("CK", "CK", "CKB", 1, 2, copies=2)
+BUFFER = {"n": ((1, 1),) * 2, "p": ((2, 1),) * 2}
+DEVICES += inverter("CB", "CKB", "X", **BUFFER) + inverter("CK", "CK", "CKB", **BUFFER)
 
 # two-bit twisted ring counter: it advances one phase per clock while RUN is high, else it holds
 DEVICES += gate("D1A", ("P2B", "D1"), "RUN", "RUNB") + gate("D1H", ("P1", "D1"), "RUNB", "RUN")

@@ -34,6 +34,14 @@ def place(top, drawn, x, y, mirror=False):
     return trans
 
 
+def riser_point(drawn, name, trans=db.Trans()):
+    """Where a MOS terminal's riser lands: the gate pad's centre, the drain bus's centre, the last source strip."""
+    _, box = drawn.port(name, trans)
+    if name == "S":
+        return box.right - 115, box.center().y
+    return box.center().x // GRID * GRID, box.center().y
+
+
 def port(top, drawn, trans, name, net):
     metal, box = drawn.port(name, trans)
     return pin(top, metal, box, net)

@@ -5,7 +5,7 @@ import klayout.db as db
 from ..devices import check
 from ..tech import snap_up
 from .mos import mos
-from .place import body, cover, guard, place, well
+from .place import body, cover, guard, place, riser_point, well
 from .rings import RING_WIDTH
 from .route import check_pitch, label, pin, rect, riser
 
@@ -19,14 +19,6 @@ TRACK_LENGTH = 1000       # shortest track, well over met3.6's 0.24 um2
 CHANNEL_MARGIN = 1000     # row body, or n-well ring, to the nearest track
 RISER_PITCH = 600
 RING_TAP = RING_WIDTH // 2
-
-
-def riser_point(drawn, name):
-    """Where the riser of a port lands in the device's own coordinates: gate pad centre, drain bus centre, last source strip."""
-    _, box = drawn.ports[name]
-    if name == "S":
-        return box.right - 115, box.center().y
-    return box.center().x // 5 * 5, box.center().y
 
 
 def fit(start, offsets, taken):
