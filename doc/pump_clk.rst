@@ -237,8 +237,9 @@ overshoot of 0.29 to 0.40 V lasts until VPP passes about 4.4 V (200 ns at
 tt_3v6). The bulk switch from the flying node turns on only a threshold above
 VPP, so it does not help below that.
 
-Three attempts were recorded, and none reached the bound. Each is written
-into the row's ``out_of_reach`` in ``signoff/posboost.toml``.
+Three attempts were recorded, and none reached the bound. Each has a record
+in ``doc/attempts/`` with its change, run and figures per corner, and the
+row's ``out_of_reach`` in ``signoff/posboost.toml`` names the three.
 
 .. list-table:: Attempts at the start-up bound
    :header-rows: 1
