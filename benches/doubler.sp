@@ -65,4 +65,14 @@ bfwdc fwdc vss v=max(max(max(v(xc1.fa)-v(xc1.wa), v(vppc)-v(xc1.wa)), max(v(xc1.
 .meas tran step_end when v(pa1)={vdd/2} rise=2 td={trel}
 .meas tran step_per_edge_mv param='1000*((step_end_v-step_start_v)/4 + iload*(step_end-step_start)/(4*cout))'
 
+* the released pump's waveforms for benches/doubler.py, which gives the dip of VPP at the edges;
+* quit keeps batch mode from running the analysis a second time
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata doubler.txt v(vppa) v(ca1) v(cab1) v(ca2) v(cab2)
+quit
+.endc
+
 .end

@@ -1,22 +1,14 @@
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
+
+from waves import crossings, load
 
 PLATES = ["v(clk1)", "v(clkb1)", "v(clk2)", "v(clkb2)"]
 PHASES = ["v(p1)", "v(p2)", "v(p1b)", "v(p2b)"]
 COLUMNS = ["time", "v(pump_on)"] + PLATES + PHASES
 SETTLE = 20e-9
-
-
-def crossings(time, value, level):
-    """Times at which value passes level, and whether each pass is rising."""
-    above = value > level
-    index = np.flatnonzero(above[1:] != above[:-1])
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index]), above[index + 1], index
 
 
 def pair_low(first, second):
@@ -59,49 +51,8 @@ def runts(time, value, vdd):
     return count
 
 
-def load():
-    folder = os.environ.get("SIGNOFF_DIR")
-    supply = os.environ.get("SIGNOFF_VDD")
-    if not folder:
-        sys.exit("osc.py: SIGNOFF_DIR is not set")
-    if not supply:
-        sys.exit("osc.py: SIGNOFF_VDD is not set")
-    try:
-        vdd = float(supply)
-    except ValueError:
-        sys.exit(f"osc.py: SIGNOFF_VDD = {supply!r} is not a number")
-    if not math.isfinite(vdd) or vdd <= 0:
-        sys.exit(f"osc.py: SIGNOFF_VDD = {supply!r} is not a positive supply")
-
-    path = Path(folder) / "osc.txt"
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        sys.exit(f"osc.py: cannot read {path}: {error.strerror}")
-    if len(lines) < 2:
-        sys.exit(f"osc.py: {path} holds no waveform")
-    header = lines[0].split()
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        sys.exit(f"osc.py: {path} has no column {', '.join(missing)}")
-    try:
-        data = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        sys.exit(f"osc.py: {path}: {str(error).splitlines()[0]}")
-    if data.shape[1] != len(header):
-        sys.exit(f"osc.py: {path} has {data.shape[1]} values a row for {len(header)} names")
-    if not np.isfinite(data).all():
-        row = np.flatnonzero(~np.isfinite(data).all(axis=1))[0]
-        sys.exit(f"osc.py: {path} line {row + 2} holds a value that is not finite")
-    waves = {name: data[:, header.index(name)] for name in COLUMNS}
-    if not (np.diff(waves["time"]) > 0).all():
-        row = np.flatnonzero(np.diff(waves["time"]) <= 0)[0]
-        sys.exit(f"osc.py: {path} time does not increase at line {row + 3}")
-    return waves, vdd
-
-
 def main():
-    waves, vdd = load()
+    waves, vdd = load("osc.py", "osc.txt", COLUMNS)
     time = waves["time"]
 
     # stops and restarts

@@ -1,13 +1,8 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "osc.py"
+import posts
+
 HEADER = "time v(pump_on) v(clk1) v(clkb1) v(clk2) v(clkb2) v(p1) v(p1b) v(p2) v(p2b)"
 VDD = 3.0
 RUNS = ((10, 100), (140, 230))
@@ -54,31 +49,16 @@ def waveform(runs=RUNS, end=270, skew=(0.0, 0.0), extra=(), vdd=VDD, swap=False)
 
 
 def write(folder, waves, header=HEADER):
-    names = header.split()
-    data = np.column_stack([waves[name] for name in names])
-    np.savetxt(folder / "osc.txt", data, fmt="%.10e", header=header, comments="")
+    posts.write(folder, "osc.txt", waves, header)
 
 
 def run(folder, vdd=VDD):
-    environment = dict(os.environ)
-    for name, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_VDD", vdd)):
-        environment.pop(name, None)
-        if value is not None:
-            environment[name] = str(value)
-    return subprocess.run(
-        [sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60
-    )
+    return posts.run("osc.py", folder, vdd)
 
 
 def figures(result):
-    assert result.returncode == 0, result.stderr
-    found = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        found[name] = float(value)
-    assert sorted(found) == ["edges_after_stop", "phase_p1b_deg", "phase_p2_deg", "phase_p2b_deg", "plate_high_min_frac",
-                             "runts", "stop_delay_ns", "stops"]
-    return found
+    return posts.figures(result, ["edges_after_stop", "phase_p1b_deg", "phase_p2_deg", "phase_p2b_deg",
+                                  "plate_high_min_frac", "runts", "stop_delay_ns", "stops"])
 
 
 def post(tmp_path, waves):
