@@ -1,4 +1,9 @@
-"""Device lists of logic-like cells: PORTS, DEVICES and LABELS in cells/NAME/devices.py."""
+"""Device lists of cells: PORTS, DEVICES, CAPACITORS and LABELS in cells/NAME/devices.py.
+
+A device is (name, device, w, l, nf, drain, gate, source), with its body implied (nFETs on VSS, pFETs on
+VDD), or the same with a ninth field that names its body, for a pFET in a well of its own. A capacitor is
+(name, w, l, top, bottom), a cap_mim_m3_1 whose top plate is the first terminal.
+"""
 
 import importlib.util
 import pathlib
@@ -9,9 +14,20 @@ from .primitives.bins import check as check_bin
 
 NFET = "nfet_g5v0d10v5"
 PFET = "pfet_g5v0d10v5"
-BODIES = {NFET: "VSS", PFET: "VDD"}
+NVT = "nfet_03v3_nvt"
+MIM = "cap_mim_m3_1"
+BODIES = {NFET: "VSS", PFET: "VDD", NVT: "VSS"}
 FIELDS = ("name", "device", "w", "l", "nf", "drain", "gate", "source")
+CAPACITOR_FIELDS = ("name", "w", "l", "top", "bottom")
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
+
+
+class Capacitor(NamedTuple):
+    name: str
+    w: float
+    l: float
+    top: str
+    bottom: str
 
 
 class Device(NamedTuple):
@@ -23,6 +39,7 @@ class Device(NamedTuple):
     drain: str
     gate: str
     source: str
+    well: str = ""
 
     @property
     def kind(self):
@@ -30,7 +47,7 @@ class Device(NamedTuple):
 
     @property
     def body(self):
-        return BODIES[self.device]
+        return self.well or BODIES[self.device]
 
     def terminals(self):
         return {"D": self.drain, "G": self.gate, "S": self.source}
@@ -47,8 +64,33 @@ def _names(what, value):
     return names
 
 
-def check(ports, devices, labels=()):
-    """Refuse a device list that the schematic writer or rows.block could not draw; returns (ports, devices, labels)."""
+def _capacitors(capacitors):
+    checked = []
+    for entry in capacitors:
+        if not isinstance(entry, (tuple, list)) or len(entry) != len(CAPACITOR_FIELDS):
+            raise ValueError(f"capacitor {entry!r} must have {len(CAPACITOR_FIELDS)} fields: {', '.join(CAPACITOR_FIELDS)}")
+        capacitor = Capacitor(*entry)
+        if not isinstance(capacitor.name, str) or not NAME.match(capacitor.name):
+            raise ValueError(f"capacitor name {capacitor.name!r} is not a name")
+        for field in ("w", "l"):
+            value = getattr(capacitor, field)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not value >= 1:
+                raise ValueError(f"{capacitor.name}: {field} = {value!r} is not a side of at least 1 um")
+        for field in ("top", "bottom"):
+            net = getattr(capacitor, field)
+            if not isinstance(net, str) or not NAME.match(net):
+                raise ValueError(f"{capacitor.name}: {field} {net!r} is not a net name")
+        if capacitor.top == capacitor.bottom:
+            raise ValueError(f"{capacitor.name}: both plates on {capacitor.top}")
+        checked.append(capacitor)
+    return checked
+
+
+def check(ports, devices, labels=(), capacitors=()):
+    """Refuse a device list that the schematic writer or the layouts could not draw.
+
+    Returns (ports, devices, labels, capacitors).
+    """
     ports = _names("ports", ports)
     labels = _names("labels", labels)
     if not ports:
@@ -56,14 +98,17 @@ def check(ports, devices, labels=()):
 
     checked = []
     for entry in devices:
-        if not isinstance(entry, (tuple, list)) or len(entry) != len(FIELDS):
-            raise ValueError(f"device {entry!r} must have {len(FIELDS)} fields: {', '.join(FIELDS)}")
+        if not isinstance(entry, (tuple, list)) or len(entry) not in (len(FIELDS), len(FIELDS) + 1):
+            raise ValueError(f"device {entry!r} must have {len(FIELDS)} fields: {', '.join(FIELDS)}, "
+                             "and may add its body")
         device = Device(*entry)
         if not isinstance(device.name, str) or not NAME.match(device.name):
             raise ValueError(f"device name {device.name!r} is not a name")
         if device.device not in BODIES:
             raise ValueError(f"{device.name}: device {device.device!r} is not one of {', '.join(BODIES)}")
-        for field in ("drain", "gate", "source"):
+        if device.well and device.device != PFET:
+            raise ValueError(f"{device.name}: only a pFET may name its body, in a well of its own")
+        for field in ("drain", "gate", "source") + (("well",) if device.well else ()):
             net = getattr(device, field)
             if not isinstance(net, str) or not NAME.match(net):
                 raise ValueError(f"{device.name}: {field} {net!r} is not a net name")
@@ -71,7 +116,9 @@ def check(ports, devices, labels=()):
         checked.append(device)
     if not checked:
         raise ValueError("devices: none given")
-    repeated = sorted({device.name for device in checked if [d.name for d in checked].count(device.name) > 1})
+    capacitors = _capacitors(capacitors)
+    names = [device.name for device in checked] + [capacitor.name for capacitor in capacitors]
+    repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise ValueError(f"devices: {', '.join(repeated)} named more than once")
 
@@ -80,6 +127,8 @@ def check(ports, devices, labels=()):
     for device in checked:
         used.update(device.terminals().values())
         used.add(device.body)
+    for capacitor in capacitors:
+        used.update((capacitor.top, capacitor.bottom))
     for what, names in (("port", ports), ("label", labels)):
         for name in names:
             if name not in used:
@@ -87,10 +136,10 @@ def check(ports, devices, labels=()):
     for name in labels:
         if name in ports:
             raise ValueError(f"label {name} is a port already")
-    for body in sorted({device.body for device in checked}):
+    for body in sorted({device.body for device in checked if not device.well}):
         if body not in ports:
             raise ValueError(f"{body} carries device bodies and must be a port")
-    return ports, checked, labels
+    return ports, checked, labels, capacitors
 
 
 def inverter(name, output, input_, n=((1, 1),), p=((2, 1),), length=0.5):
@@ -106,7 +155,7 @@ def inverter(name, output, input_, n=((1, 1),), p=((2, 1),), length=0.5):
 
 
 def load(folder):
-    """PORTS, DEVICES and LABELS of folder/devices.py, checked."""
+    """PORTS, DEVICES, LABELS and CAPACITORS of folder/devices.py, checked; the last two may be absent."""
     path = pathlib.Path(folder) / "devices.py"
     if not path.exists():
         raise FileNotFoundError(f"{path} is missing")
@@ -116,4 +165,4 @@ def load(folder):
     for name in ("PORTS", "DEVICES"):
         if not hasattr(module, name):
             raise ValueError(f"{path} has no {name}")
-    return check(module.PORTS, module.DEVICES, getattr(module, "LABELS", ()))
+    return check(module.PORTS, module.DEVICES, getattr(module, "LABELS", ()), getattr(module, "CAPACITORS", ()))

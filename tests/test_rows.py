@@ -38,7 +38,7 @@ def riser_xs(cell):
 
 
 def test_risers_stand_apart(layout):
-    ports, devices, labels = load(CELL)
+    ports, devices, labels, _ = load(CELL)
     xs = riser_xs(block(layout, "prim_rows", ports, devices, labels))
 
     # three per device, one per ring
@@ -105,7 +105,7 @@ def test_schematic_labels_every_pin():
 
 
 def test_committed_schematic_is_current():
-    ports, devices, labels = load(CELL)
+    ports, devices, labels, _ = load(CELL)
     assert (CELL / "prim_rows.sch").read_text() == text("prim_rows", ports, devices, labels)
 
 
@@ -129,3 +129,61 @@ def test_inverter_numbers_parallel_devices_in_pairs():
     names = [entry[0] for entry in inverter("B", "Y", "X", n=((1, 1),), p=((6, 2), (2, 1)))]
     assert names == ["MNB", "MPB0", "MPB1"]
     check("VDD VSS X Y", inverter("B", "Y", "X", n=((1, 1),), p=((6, 2), (2, 1))))
+
+
+LEG = [("MD1", "pfet_g5v0d10v5", 2, 10, 1, "T", "T", "VPP", "VPP"),
+       ("MD2", "pfet_g5v0d10v5", 2, 10, 1, "VSS", "VSS", "T", "T")]
+
+
+def test_pfet_in_its_own_well_names_its_body():
+    _, devices, _, _ = check("VPP VSS", LEG)
+    assert [device.body for device in devices] == ["VPP", "T"]
+
+
+def test_own_well_body_need_not_be_a_port():
+    check("VPP VSS", LEG)
+
+
+def test_nfet_with_its_own_body_is_refused():
+    with pytest.raises(ValueError, match="only a pFET may name its body"):
+        check("VDD VSS A Y", [("MN1", "nfet_g5v0d10v5", 1, 0.5, 1, "Y", "A", "VSS", "B")])
+
+
+def test_native_pair_takes_the_substrate():
+    _, devices, _, _ = check("VSS A B Y", [("MI1", "nfet_03v3_nvt", 8, 0.9, 2, "Y", "A", "B")])
+    assert devices[0].body == "VSS"
+
+
+def test_capacitors_are_checked():
+    _, _, _, capacitors = check("VPP VSS", LEG, capacitors=[("CD1", 15, 15, "VPP", "T")])
+    assert capacitors[0].top == "VPP"
+
+
+@pytest.mark.parametrize("capacitor, message", [
+    (("CD1", 0.5, 15, "VPP", "T"), "side of at least 1 um"),
+    (("CD1", 15, 15, "T", "T"), "both plates"),
+    (("MD1", 15, 15, "VPP", "T"), "named more than once"),
+    (("CD1", 15, 15, "VPP"), "must have 5 fields"),
+    (("CD1", 15, 15, "VPP", "1T"), "not a net name"),
+])
+def test_bad_capacitor_is_refused(capacitor, message):
+    with pytest.raises(ValueError, match=message):
+        check("VPP VSS", LEG, capacitors=[capacitor])
+
+
+def test_schematic_puts_the_top_plate_on_c0():
+    sheet = text("leg", "VPP VSS", LEG, capacitors=[("CD1", 15, 15, "VPP", "T")])
+    assert "{name=CD1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}" in sheet
+    symbol = re.search(r"C \{sky130_fd_pr/cap_mim_m3_1\.sym\} (\S+) (\S+) ", sheet)
+    x, y = float(symbol.group(1)), float(symbol.group(2))
+    labels = {(float(px), float(py)): net for px, py, net in
+              re.findall(r"C \{lab_pin\.sym\} (\S+) (\S+) 0 0 \{name=p\d+ sig_type=std_logic lab=(\w+)\}", sheet)}
+    assert labels[(x, y - 30)] == "VPP"
+    assert labels[(x, y + 30)] == "T"
+
+
+@pytest.mark.parametrize("cell", ["pump_reg", "pump_osc", "pump_clk"])
+def test_committed_cell_schematics_are_current(cell):
+    folder = ROOT / "cells" / cell
+    ports, devices, labels, capacitors = load(folder)
+    assert (folder / f"{cell}.sch").read_text() == text(cell, ports, devices, labels, capacitors=capacitors)

@@ -5,5 +5,5 @@ from posboost.primitives.rows import block
 
 
 def build(layout):
-    ports, devices, labels = load(pathlib.Path(__file__).parent)
+    ports, devices, labels, _ = load(pathlib.Path(__file__).parent)
     return block(layout, "pump_osc", ports, devices, labels)

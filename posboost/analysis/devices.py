@@ -196,3 +196,12 @@ def off_current(corner, folder, v_cell, lengths, temp=85):
     plots = ngspice.run(text, folder, "off")
     return {length: -float(ngspice.vector(plots, "Operating Point", f"i(vc{index})")[0])
             for index, length in enumerate(lengths)}
+
+
+def diode_current(corner, folder, w, l, v_source_gate):
+    """Current of one diode-connected pfet_g5v0d10v5 with its body at its source, v_source_gate across it."""
+    lines = [f"vs s 0 {positive('v_source_gate', v_source_gate)}",
+             _instance("leg", "0", "0", "s", "s", PFET, positive("w", w), positive("l", l)),
+             ".save i(vs)", ".op"]
+    plots = ngspice.run(ngspice.deck(f"divider leg at {corner.name}", "\n".join(lines), corner), folder, "leg")
+    return -float(ngspice.vector(plots, "Operating Point", "i(vs)")[0])

@@ -34,7 +34,7 @@ def fit(start, offsets, taken):
 
 def block(layout, name, ports, devices, labels=()):
     """Draw the device list as one cell named name and return it; see posboost.devices for the list's form."""
-    ports, devices, labels = check(ports, devices, labels)
+    ports, devices, labels, _ = check(ports, devices, labels)
     top = layout.create_cell(name)
 
     cells = {}

@@ -22,7 +22,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` 
 
 `make` builds every GDS and netlist into `build/`.
 
-A logic-like cell can be given as a device list in `cells/NAME/devices.py` (`PORTS`, `DEVICES` and `LABELS`, checked by `posboost.devices`). `python -m posboost.schematic cells/NAME` writes its `NAME.sch`, which is committed beside the list and changed only through it, and its `layout.py` calls `posboost.primitives.rows.block`.
+A cell can be given as a device list in `cells/NAME/devices.py` (`PORTS`, `DEVICES`, `LABELS` and `CAPACITORS`, checked by `posboost.devices`). A device's body is implied (nFETs on VSS, pFETs on VDD) unless it is a pFET that names its own well. `python -m posboost.schematic cells/NAME` writes its `NAME.sch`, which is committed beside the list and changed only through it. A logic-like cell's `layout.py` calls `posboost.primitives.rows.block`; `pump_reg` draws its divider beside such a block.
 
 `make test` runs pytest, the hand analysis's ngspice comparisons into `build/hand/`, then `signoff run signoff/posboost.toml`, and then prints `signoff/pending`. It fails when pytest fails, when a comparison cannot run, or when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR.
 
