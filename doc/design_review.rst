@@ -36,8 +36,11 @@ part is named and stands in ``signoff/pending`` until it lands.
        counts at most one plate edge after each of nine stops
        (``pump_osc_stop_edges``, ``pump_osc_runts``). The ``doubler`` bench
        prints the step and charge per edge, which ``tests/test_doubler.py``
-       holds against the refined hand figures. ``vpp_ripple`` at ff_3v6 and
-       the loop-delay figure of ``pump_load`` (not built yet).
+       holds against the refined hand figures. ``reg_loop`` measures the
+       loop: 70.6 ns at ff_3v6 and 14 to 22 edges after the crossing, so
+       ``pump_reg_loop_delay`` and ``pump_reg_loop_edges`` stand pending
+       (R23). ``vpp_ripple`` at ff_3v6 and the loop-delay figure of
+       ``pump_load`` (not built yet).
    * - R4
      - A non-overlap gap drains VPP into the flying nodes
      - ``pump_clk`` drives the two plates of a doubler from matched chains
@@ -127,10 +130,14 @@ that will carry them are described.
      - not built yet
      - The sense bench and ``dram_column`` must drive the word line from the
        extracted driver or its waveform.
-   * - The pump regulator has no Monte Carlo.
-     - not built yet
-     - ``pump_reg`` must come with ``reg_trip``, mismatch samples of the
-       extracted regulator's trip points.
+   * - The pump regulator has no Monte Carlo (R13).
+     - built
+     - ``reg_trip`` ramps the extracted ``pump_reg`` alone at every corner
+       and over 40 mismatch samples at tt_3v0. Over the samples the upper
+       trip is 5.1154 V with a sigma of 28 mV and the lower 5.0841 V with
+       30 mV; every sample holds ``pump_reg_trip_low``,
+       ``pump_reg_trip_high`` and ``pump_reg_hysteresis``, the last by
+       0.15 mV (``doc/pump_reg.rst``).
    * - ``make crossings`` runs only the shortest bench of each block.
      - not built yet
      - ``make crossings`` must run ``pump_start``, ``pump_load``, ``write``,
@@ -164,10 +171,10 @@ the plan does not cover.
        0 V in standby, and the refresh interval.
    * - At 60 MHz an edge starts every 4.17 ns, so a loop delay of 5 ns can let
        two edges follow the crossing edge, where the ripple budget counts one.
-     - not built yet
+     - measured, unmet
      - ``doc/parts.rst`` asks ``pump_reg`` for a loop delay under 4.17 ns at
        ff_3v6, or a budget of three edges (``doc/hand_analysis.rst``, Ripple
-       budget).
+       budget). ``reg_loop`` gives 70.6 ns there (R23).
    * - The word line of eight cells is light, so equal-delay sizing of the
        five-stage decoder row asks for devices below the smallest tabled
        size, and the row drives the word line to half of VPP in under 1 ns.
@@ -220,3 +227,37 @@ The first doubler's bench raised two more findings, R16 and R17.
        42.6 MHz.
      - The ``doubler`` bench and ``tests/test_doubler.py`` at tt_3v6.
        ``vpp_load_min`` at ff_3v0 with ``pump_load`` (not built yet).
+
+Regulation
+----------
+
+The first regulator's benches raised one more finding, R23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - finding
+     - what the design does
+     - covered by
+   * - R23
+     - The comparator cannot be both under 5 uA and under 5 ns. Just past
+       its trip the input pair turns only tens of nA, and each inner node
+       holds about 70 fF with its wiring, so the extracted loop takes 70.6 ns
+       at ff_3v6 and 90 to 197 ns elsewhere, and 14 to 22 edges follow the
+       crossing where the budget counts one. At 3.6 V VPP then overshoots
+       to 5.38 to 5.48 V, past the window (``reg_loop``, commit 914f9d2). A
+       second tail of about 30 uA while UP is high cut the loop to 4 to
+       35 ns, but drew up to 48 uA and let the hysteresis collapse and five
+       of 40 samples chatter.
+     - ``pump_reg`` keeps the 5 uA comparator that the architecture gives,
+       and its loop rows stand pending with their figures. The lever for the
+       architecture is a decision at every plate edge while the pump runs,
+       when the oscillator already draws 310 to 728 uA: a clocked latch
+       behind a preamplifier, which sets the upper trip and resets the run
+       state at the next edge, while the present comparator, whose slowness
+       costs little once the pump has stopped, sets it below the lower trip.
+     - ``pump_reg_loop_edges`` and ``pump_reg_loop_delay``, pending;
+       ``vpp_load_max``, ``vpp_ripple`` and ``vpp_noise_max`` with
+       ``pump_load`` (not built yet).

@@ -103,6 +103,10 @@ typical corner. Every sample must meet three conditions:
 - The hysteresis, plus two edges, one word-line droop and the edge dip, is
   within the 0.15 V ripple row.
 
+``doc/pump_reg.rst`` gives what was built and measured: the samples hold all
+three, and the loop takes 70.6 ns at ff_3v6, far over the 4.17 ns above
+(R23 in ``doc/design_review.rst``).
+
 Crossings
 ---------
 
