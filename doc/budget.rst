@@ -127,11 +127,11 @@ their control blocks, so ngspice prints no run time. The whole of
 Projected total
 ---------------
 
-The two benches take about 5.5 CPU-minutes in ``signoff run`` and 1 more in
-pytest. A clean clone's ``.ci/run`` at commit b738419 took 2 min 19 s and
-6 min 48 s of user time on the 8-core machine, of which ``signoff run``'s spec
-group took 49 s, so on 2 cores CI needs about 4 minutes, well under the 50
-minute mark.
+The four benches take about 8 CPU-minutes in ``signoff run``, and pytest
+runs each once more at one corner. A clean clone's ``.ci/run`` at commit
+db1b899 took 3 min 5 s and 12 min 17 s of user time on the 8-core machine,
+of which ``signoff run``'s spec group took 65 s, so on 2 cores CI needs about
+6 to 7 minutes, well under the 50 minute mark.
 
 Hand analysis
 -------------
