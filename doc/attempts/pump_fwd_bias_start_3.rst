@@ -19,7 +19,7 @@ Run
 A scratch deck outside the repository: the extracted ``pump_osc`` and
 ``pump_clk`` of commit 0842f45 from ``signoff extract``, and the three doublers
 written as SPICE from the ``pump_doubler`` schematic with the extracted
-doubler's main wiring capacitances added by hand (9.5 fF from each plate to
+doubler's main wiring capacitances added as lumped capacitors (9.5 fF from each plate to
 its flying node, 3.7 to 4.8 fF from each flying node to VSS and to VPP, 2.4
 to 3.3 fF between the flying nodes and to their wells, 11 fF from each well
 to VSS). Each corner's models came from the header that ``signoff sim``
