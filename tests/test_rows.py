@@ -187,3 +187,8 @@ def test_committed_cell_schematics_are_current(cell):
     folder = ROOT / "cells" / cell
     ports, devices, labels, capacitors = load(folder)
     assert (folder / f"{cell}.sch").read_text() == text(cell, ports, devices, labels, capacitors=capacitors)
+
+
+def test_rows_refuse_a_pfet_in_its_own_well(layout):
+    with pytest.raises(ValueError, match="MD1, MD2 name wells of their own"):
+        block(layout, "legs", "VPP VSS", LEG)

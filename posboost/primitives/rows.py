@@ -35,6 +35,9 @@ def fit(start, offsets, taken):
 def block(layout, name, ports, devices, labels=()):
     """Draw the device list as one cell named name and return it; see posboost.devices for the list's form."""
     ports, devices, labels, _ = check(ports, devices, labels)
+    own = [device.name for device in devices if device.well]
+    if own:
+        raise ValueError(f"{name}: {', '.join(own)} name wells of their own, and the rows draw one n-well on VDD")
     top = layout.create_cell(name)
 
     cells = {}
