@@ -219,8 +219,10 @@ Loop
 
 ``reg_loop`` runs the extracted ``pump_reg``, ``pump_osc``, ``pump_clk`` and
 two ``pump_doubler`` on 16 pF. Until 7.5 us the oscillator is off and a
-source ramps VPP slowly through the upper trip, which gives the tap's level
-at the trip. Then the source lets go at 5.04 V and EN rises, the pump drives
+source ramps VPP through the upper trip at 27 mV/us, which gives the tap's
+level at the trip; at that rate the comparator's delay of 100 to 200 ns puts
+the level up to about 1 mV above the static one at the tap, a fifth of one
+edge at 3.6 V. Then the source lets go at 5.04 V and EN rises, the pump drives
 VPP up, and ``benches/reg_loop.py`` takes the first pass of the tap through
 that level as the crossing. It counts the plate edges after it and the delay
 to the oscillator's stop (the later of PUMP_ON's fall and the last edge).
