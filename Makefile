@@ -29,6 +29,9 @@ build/netlist/%.spice: cells/$$*/$$*.sch xschemrc
 	$(XSCHEM) -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
 	test -s $@
 
+# xschem writes the rows' subcircuit into the block's netlist
+build/netlist/wl_drivers.spice: cells/wl_driver/wl_driver.sch cells/wl_driver/wl_driver.sym
+
 # the page is written at the commit it names, so commit the sources first
 hand:
 	$(PYTHON) -m posboost.analysis.report doc/hand_analysis.rst build/hand/runs

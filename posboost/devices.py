@@ -2,7 +2,8 @@
 
 A device is (name, device, w, l, nf, drain, gate, source), with its body implied (nFETs on VSS, pFETs on
 VDD), or the same with a ninth field that names its body, for a pFET in a well of its own. A capacitor is
-(name, w, l, top, bottom), a cap_mim_m3_1 whose top plate is the first terminal.
+(name, w, l, top, bottom), a cap_mim_m3_1 whose top plate is the first terminal. An instance is (name, cell,
+nets), one of another device-list cell, with its nets in that cell's port order.
 """
 
 import importlib.util
@@ -28,6 +29,12 @@ class Capacitor(NamedTuple):
     l: float
     top: str
     bottom: str
+
+
+class Instance(NamedTuple):
+    name: str
+    cell: str
+    nets: tuple
 
 
 class Device(NamedTuple):
@@ -86,10 +93,31 @@ def _capacitors(capacitors):
     return checked
 
 
-def check(ports, devices, labels=(), capacitors=()):
+def _instances(instances, cells):
+    """Instances checked against cells, a mapping of cell name to its ports."""
+    checked = []
+    for entry in instances:
+        if not isinstance(entry, (tuple, list)) or len(entry) != 3:
+            raise ValueError(f"instance {entry!r} must have 3 fields: name, cell, nets")
+        name, cell, nets = entry
+        if not isinstance(name, str) or not NAME.match(name):
+            raise ValueError(f"instance name {name!r} is not a name")
+        if cell not in cells:
+            raise ValueError(f"{name}: cell {cell!r} has no device list")
+        nets = tuple(nets.split() if isinstance(nets, str) else nets)
+        for net in nets:
+            if not isinstance(net, str) or not NAME.match(net):
+                raise ValueError(f"{name}: {net!r} is not a net name")
+        if len(nets) != len(cells[cell]):
+            raise ValueError(f"{name}: {len(nets)} nets for the {len(cells[cell])} ports of {cell}")
+        checked.append(Instance(name, cell, nets))
+    return checked
+
+
+def check(ports, devices, labels=(), capacitors=(), instances=(), cells=None):
     """Refuse a device list that the schematic writer or the layouts could not draw.
 
-    Returns (ports, devices, labels, capacitors).
+    cells maps the name of each instantiated cell to its ports. Returns (ports, devices, labels, capacitors).
     """
     ports = _names("ports", ports)
     labels = _names("labels", labels)
@@ -117,7 +145,9 @@ def check(ports, devices, labels=(), capacitors=()):
     if not checked:
         raise ValueError("devices: none given")
     capacitors = _capacitors(capacitors)
-    names = [device.name for device in checked] + [capacitor.name for capacitor in capacitors]
+    instances = _instances(instances, cells or {})
+    names = ([device.name for device in checked] + [capacitor.name for capacitor in capacitors]
+             + [instance.name for instance in instances])
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise ValueError(f"devices: {', '.join(repeated)} named more than once")
@@ -129,6 +159,8 @@ def check(ports, devices, labels=(), capacitors=()):
         used.add(device.body)
     for capacitor in capacitors:
         used.update((capacitor.top, capacitor.bottom))
+    for instance in instances:
+        used.update(instance.nets)
     for what, names in (("port", ports), ("label", labels)):
         for name in names:
             if name not in used:
@@ -154,8 +186,7 @@ def inverter(name, output, input_, n=((1, 1),), p=((2, 1),), length=0.5):
     return entries
 
 
-def load(folder):
-    """PORTS, DEVICES, LABELS and CAPACITORS of folder/devices.py, checked; the last two may be absent."""
+def _module(folder):
     path = pathlib.Path(folder) / "devices.py"
     if not path.exists():
         raise FileNotFoundError(f"{path} is missing")
@@ -165,4 +196,32 @@ def load(folder):
     for name in ("PORTS", "DEVICES"):
         if not hasattr(module, name):
             raise ValueError(f"{path} has no {name}")
-    return check(module.PORTS, module.DEVICES, getattr(module, "LABELS", ()), getattr(module, "CAPACITORS", ()))
+    return module
+
+
+def _siblings(folder, entries):
+    """Ports of each cell that entries instantiate, read from the cell folders beside folder."""
+    cells = {}
+    for entry in entries:
+        if not isinstance(entry, (tuple, list)) or len(entry) != 3:
+            continue
+        cell = entry[1]
+        if isinstance(cell, str) and NAME.match(cell) and cell not in cells:
+            sibling = pathlib.Path(folder).resolve().parent / cell
+            if (sibling / "devices.py").exists():
+                cells[cell] = load(sibling)[0]
+    return cells
+
+
+def instances(folder):
+    """The checked INSTANCES of folder/devices.py, none when it has none."""
+    entries = getattr(_module(folder), "INSTANCES", ())
+    return _instances(entries, _siblings(folder, entries))
+
+
+def load(folder):
+    """PORTS, DEVICES, LABELS and CAPACITORS of folder/devices.py, checked; the last two may be absent."""
+    module = _module(folder)
+    entries = getattr(module, "INSTANCES", ())
+    return check(module.PORTS, module.DEVICES, getattr(module, "LABELS", ()), getattr(module, "CAPACITORS", ()),
+                 entries, _siblings(folder, entries))

@@ -4,10 +4,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from posboost.devices import check, inverter, load
+from posboost.devices import check, instances, inverter, load
 from posboost.primitives.route import check_pitch
-from posboost.primitives.rows import RISER_PITCH, block
-from posboost.schematic import text
+from posboost.primitives.rows import RISER_PITCH, block, tracked
+from posboost.schematic import symbol, text
 from posboost.tech import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -182,13 +182,83 @@ def test_schematic_puts_the_top_plate_on_c0():
     assert labels[(x, y + 30)] == "T"
 
 
-@pytest.mark.parametrize("cell", ["pump_reg", "pump_osc", "pump_clk"])
+@pytest.mark.parametrize("cell", ["pump_reg", "pump_osc", "pump_clk", "wl_driver", "wl_drivers"])
 def test_committed_cell_schematics_are_current(cell):
     folder = ROOT / "cells" / cell
     ports, devices, labels, capacitors = load(folder)
-    assert (folder / f"{cell}.sch").read_text() == text(cell, ports, devices, labels, capacitors=capacitors)
+    found = [tuple(entry) for entry in instances(folder)]
+    cells = {entry[1]: load(ROOT / "cells" / entry[1])[0] for entry in found}
+    assert (folder / f"{cell}.sch").read_text() == text(cell, ports, devices, labels, capacitors=capacitors,
+                                                        instances=found, cells=cells)
+    assert (folder / f"{cell}.sym").read_text() == symbol(cell, ports)
 
 
-def test_rows_refuse_a_pfet_in_its_own_well(layout):
-    with pytest.raises(ValueError, match="MD1, MD2 name wells of their own"):
-        block(layout, "legs", "VPP VSS", LEG)
+SHIFTER = [("MN1", "nfet_g5v0d10v5", 1, 0.5, 1, "Y", "A", "VSS"),
+           ("MP1", "pfet_g5v0d10v5", 2, 0.5, 1, "Y", "A", "VDD"),
+           ("MN2", "nfet_g5v0d10v5", 2, 0.5, 1, "Z", "Y", "VSS"),
+           ("MP2", "pfet_g5v0d10v5", 0.42, 0.5, 1, "Z", "Y", "VPP", "VPP")]
+
+
+def rings(cell):
+    """Names of the n-well ring cells that cell places."""
+    return sorted(instance.cell.name for instance in cell.each_inst() if "nwell_ring" in instance.cell.name)
+
+
+def test_rows_give_each_body_its_own_well_ring(layout):
+    top = block(layout, "shifter", "VDD VSS VPP A Z", SHIFTER)
+    assert rings(top) == ["shifter_nwell_ring_vdd", "shifter_nwell_ring_vpp"]
+
+    # three risers a device and one a ring
+    assert len(riser_xs(top)) == 3 * len(SHIFTER) + 3
+
+
+def test_rows_keep_the_wells_apart(layout):
+    top = block(layout, "shifter", "VDD VSS VPP A Z", SHIFTER)
+    wells = [layout.cell(instance.cell_index).bbox_per_layer(layout.find_layer(*LAYERS["nwell"])).transformed(instance.trans)
+             for instance in top.each_inst() if "nwell_ring" in instance.cell.name]
+    assert len(wells) == 2
+    left, right = sorted(wells, key=lambda box: box.left)
+    assert right.left - left.right >= 2000
+
+
+def test_rows_refuse_a_well_split_in_the_list(layout):
+    split = SHIFTER + [("MP3", "pfet_g5v0d10v5", 1, 0.5, 1, "Y", "Z", "VDD")]
+    with pytest.raises(ValueError, match="MP3 is on VDD, whose pFETs must come together"):
+        block(layout, "split", "VDD VSS VPP A Z", split)
+
+
+def test_rows_leave_pins_to_the_cell_above(layout):
+    top, tracks = tracked(layout, "bare", "VDD VSS VPP A Z", SHIFTER, pins=False)
+    assert top.shapes(layout.layer(*LAYERS["met3.pin"])).is_empty()
+    assert top.shapes(layout.layer(*LAYERS["met3.label"])).is_empty()
+    assert set(tracks) == {"VDD", "VSS", "VPP", "A", "Y", "Z"}
+
+
+INSTANCE_PORTS = {"inv": ["VDD", "VSS", "A", "Y"]}
+
+
+def test_instances_are_checked():
+    entries = [("X1", "inv", "VDD VSS A B"), ("X2", "inv", ["VDD", "VSS", "B", "Y"])]
+    check("VDD VSS A Y", INVERTER, instances=entries, cells=INSTANCE_PORTS)
+
+
+@pytest.mark.parametrize("entry, message", [
+    (("X1", "nokit_cell", "VDD VSS A B"), "has no device list"),
+    (("X1", "inv", "VDD VSS A"), "3 nets for the 4 ports"),
+    (("X1", "inv", "VDD VSS A 1B"), "not a net name"),
+    (("X1", "inv"), "must have 3 fields"),
+    (("MN1", "inv", "VDD VSS A B"), "named more than once"),
+])
+def test_bad_instance_is_refused(entry, message):
+    with pytest.raises(ValueError, match=message):
+        check("VDD VSS A Y", INVERTER, instances=[entry], cells=INSTANCE_PORTS)
+
+
+def test_port_on_an_instance_alone_is_accepted():
+    check("VDD VSS A Y W", INVERTER, instances=[("X1", "inv", "VDD VSS Y W")], cells=INSTANCE_PORTS)
+
+
+def test_symbol_lists_the_ports_in_order():
+    pins = re.findall(r"B 5 \S+ (\S+) \S+ \S+ \{name=(\w+) dir=inout\}", symbol("inv", ["Y", "A", "VSS", "VDD"]))
+    assert [name for _, name in pins] == ["Y", "A", "VSS", "VDD"]
+    assert [float(y) for y, _ in pins] == sorted(float(y) for y, _ in pins)

@@ -1,10 +1,15 @@
-"""Logic-like blocks in two rows: nFETs below, pFETs above in one n-well, and a channel of metal3 tracks between."""
+"""Logic-like blocks in two rows: nFETs below, pFETs above, and a channel of metal3 tracks between.
+
+The pFETs sit in one n-well ring for each body net, side by side in the order in which the list first names
+each body, so that pFETs on VPP keep a well of their own apart from those on VDD.
+"""
 
 import klayout.db as db
 
 from ..devices import check
 from ..tech import snap_up
 from .mos import mos
+from ..tech import RULES
 from .place import body, cover, guard, place, riser_point, well
 from .rings import RING_WIDTH
 from .route import check_pitch, label, pin, rect, riser
@@ -19,6 +24,8 @@ TRACK_LENGTH = 1000       # shortest track, well over met3.6's 0.24 um2
 CHANNEL_MARGIN = 1000     # row body, or n-well ring, to the nearest track
 RISER_PITCH = 600
 RING_TAP = RING_WIDTH // 2
+# thick-oxide n-wells on different nets: ring to ring, the wells nwell.8 apart with room to spare
+WELL_GAP = 2 * (WELL_MARGIN + RING_WIDTH + RULES["difftap.19"]) + RULES["nwell.8"] + 500
 
 
 def fit(start, offsets, taken):
@@ -34,10 +41,24 @@ def fit(start, offsets, taken):
 
 def block(layout, name, ports, devices, labels=()):
     """Draw the device list as one cell named name and return it; see posboost.devices for the list's form."""
+    return tracked(layout, name, ports, devices, labels)[0]
+
+
+def tracked(layout, name, ports, devices, labels=(), pins=True):
+    """The cell of block() and its metal3 track of each net; without pins, the cell carries no pin or label.
+
+    A block placed more than once on different nets leaves its pins to the cell above, since two instances'
+    labels of one name on different nets would be read as one net.
+    """
     ports, devices, labels, _ = check(ports, devices, labels)
-    own = [device.name for device in devices if device.well]
-    if own:
-        raise ValueError(f"{name}: {', '.join(own)} name wells of their own, and the rows draw one n-well on VDD")
+    wells = []
+    for device in devices:
+        if device.kind != "p":
+            continue
+        if wells and device.body != wells[-1] and device.body in wells:
+            raise ValueError(f"{name}: {device.name} is on {device.body}, whose pFETs must come together in the list")
+        if not wells or device.body != wells[-1]:
+            wells.append(device.body)
     top = layout.create_cell(name)
 
     cells = {}
@@ -60,7 +81,6 @@ def block(layout, name, ports, devices, labels=()):
         return points
 
     nfets = [device for device in devices if device.kind == "n"]
-    pfets = [device for device in devices if device.kind == "p"]
 
     # one track per net, VSS nearest the nFETs and VDD nearest the pFETs
     nets = []
@@ -75,16 +95,19 @@ def block(layout, name, ports, devices, labels=()):
     row_y = {"n": 0, "p": snap_up(track_y[nets[-1]] + TRACK // 2 + CHANNEL_MARGIN + RING_WIDTH + WELL_MARGIN)}
 
     # devices in list order, each in its own row at the leftmost x where its risers clear all others;
-    # the first pFET also keeps room for the n-well ring's riser at the ring's lower left corner
+    # the first pFET of each well also keeps room for the ring's riser at the ring's lower left corner
     corner = -(WELL_MARGIN + RING_TAP)
     risers = []          # (x, y, net)
     taken = []
     start = {"n": 0, "p": -corner}
-    group = db.Box()
+    groups = {}
     for device in devices:
         kind, y = device.kind, row_y[device.kind]
         points = list(offsets(device).values())
-        extra = [corner] if kind == "p" and group.empty() else []
+        first = kind == "p" and device.body not in groups
+        if first and groups:
+            start["p"] = max(group.right for group in groups.values()) + WELL_GAP - corner
+        extra = [corner] if first else []
         x = fit(start[kind], [dx for dx, _, _ in points] + extra, taken)
         trans = place(top, drawn(device), x, y)
         for dx, dy, net in points:
@@ -92,14 +115,14 @@ def block(layout, name, ports, devices, labels=()):
         taken += [x + dx for dx, _, _ in points] + [x + dx for dx in extra]
         box = body(drawn(device).cell, trans)
         if kind == "p":
-            group += box
+            groups[device.body] = groups.get(device.body, db.Box()) + box
         start[kind] = box.right + GAP
 
-    # n-well ring round the pFETs
-    if pfets:
-        ring = well(top, group, "VDD", WELL_MARGIN)
+    # an n-well ring round each well's pFETs
+    for net, group in groups.items():
+        ring = well(top, group, net, WELL_MARGIN)
         outer = ring.port("outer")[1]
-        risers.append((outer.left + RING_TAP, outer.bottom + RING_TAP, "VDD"))
+        risers.append((outer.left + RING_TAP, outer.bottom + RING_TAP, net))
 
     check_pitch([x for x, _, _ in risers], RISER_PITCH, f"{name}: ")
 
@@ -128,10 +151,11 @@ def block(layout, name, ports, devices, labels=()):
     tracks["VSS"] = rect(top, "met3", db.Box(x - TRACK_END, y - half, right, y + half))
 
     # pins and labels on the tracks
-    for net in ports:
-        pin(top, "met3", tracks[net], net)
-    for net in labels:
-        label(top, "met3", tracks[net].center(), net)
+    if pins:
+        for net in ports:
+            pin(top, "met3", tracks[net], net)
+        for net in labels:
+            label(top, "met3", tracks[net].center(), net)
 
     cover(top, "hvi", top.bbox().enlarged(180, 180))
-    return top
+    return top, tracks
