@@ -40,7 +40,7 @@ table raises an error that names the parameter and the limit.
        4/1/2, 8/1/2, 0.42/4/1, 0.42/10/1
    * - ``pfet_g5v0d10v5``
      - 0.42/0.5/1, 1/0.5/1, 2/0.5/1, 6/0.5/2, 0.42/1/1, 1/1/1, 2/1/1,
-       4/1/2, 8/1/2, 0.42/10/1, 1/10/1, 2/10/1, 0.42/12/1
+       4/1/2, 8/1/2, 0.42/10/1, 1/10/1, 2/10/1, 0.42/12/1, 0.42/20/1
    * - ``nfet_03v3_nvt``
      - 0.42/0.5/1, 1/0.5/1, 2/0.5/1, 4/0.5/2, 2/0.9/1, 8/0.9/2
 
@@ -119,13 +119,17 @@ A logic-like cell can be given as a device list in ``cells/NAME/devices.py``:
 its ports, and for each device a name, the device, W, L, fingers, drain, gate
 and source. ``posboost.devices`` checks the list, every size against the
 table above, and every port and label against the devices. The body is
-implied, VSS for an nFET and VDD for a pFET. ``python -m posboost.schematic
-cells/NAME`` writes the cell's xschem schematic from the list, with a label
-on every pin, and the file says that it is generated.
+implied, VSS for an nFET and VDD for a pFET, unless a pFET names its own
+well. A list may also place other device-list cells as instances, each with
+its nets in that cell's port order. ``python -m posboost.schematic
+cells/NAME`` writes the cell's xschem schematic and symbol from the list, with
+a label on every pin, and both files say that they are generated.
 
 ``posboost.primitives.rows.block`` draws the same list. The nFETs stand in a
-lower row and the pFETs in an upper row inside one n-well, whose n-well ring
-is tied to VDD, and the whole cell sits in a p-tap ring. Every net has one
+lower row and the pFETs in an upper row, in one n-well for each body net,
+side by side in the order in which the list names them. Each n-well has its
+n-well ring tied to its net, so pFETs on VPP never share the well of those
+on VDD, and the whole cell sits in a p-tap ring. Every net has one
 metal3 track in the channel between the rows, and every terminal rises to its
 track on metal2. Each device takes the leftmost place where its three risers
 keep 600 nm from all others, so the cell grows in width with its device

@@ -13,7 +13,7 @@ CORNERS = ("tt", "ss", "ff")
 MODES = ("hsa", "plain")
 SUPPLY = 3.3
 
-# drain current per um of total width, which spans 5.6e-6 (W=0.42 L=12 pFET at ss) to 7.6e-4 (nvt L=0.5 at ff)
+# drain current per um of total width, which spans 3.3e-6 (W=0.42 L=20 pFET at ss) to 7.6e-4 (nvt L=0.5 at ff)
 WINDOW = (1e-6, 2e-3)
 
 TROUBLE = re.compile(r"fatal|error|could not find|not positive|singular", re.IGNORECASE)
