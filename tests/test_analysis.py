@@ -301,6 +301,33 @@ def test_shifter_that_cannot_flip():
         sizing.word_line_chain(strong_p, 3.0, 4.8, 10.5 * FF)
 
 
+def test_enable_path_follows_the_drawn_edges():
+    # WLENB falls, EN rises through two pFETs in series, ENB falls, S rises through one pFET, OUTB falls, WL rises
+    stages, sizes = sizing.enable_stages(chain(), 3.0, 4.8)
+    assert [stage.series_p for stage in stages] == [1, 2, 1, 1, 1, 1]
+    assert [stage.series for stage in stages] == [1, 1, 1, 2, 1, 1]
+    assert sizes == pytest.approx([4, 0.84, 0.84, 2, 2, 0.84])
+    delays = sizing.enable_delays(chain(), 3.0, 4.8, 10.5 * FF)
+    assert len(delays) == 6 and all(delay > 0 for delay in delays)
+
+
+def test_enable_path_takes_the_wiring():
+    # a wire on one node slows the stage that drives it and no other
+    plain = sizing.enable_delays(chain(), 3.0, 4.8, 10.5 * FF)
+    wired = sizing.enable_delays(chain(), 3.0, 4.8, 10.5 * FF, {"EN": 10 * FF})
+    assert wired[1] > plain[1]
+    assert wired[:1] + wired[2:] == pytest.approx(plain[:1] + plain[2:])
+
+
+def test_pulse_charge():
+    charge, parts = sizing.pulse_charge(chain(), 3.0, 10.5 * FF, 5.1)
+    assert charge == pytest.approx(5.1 * sum(parts.values()))
+    # the word line carries its load and the output stage's drains, 0.42 um and 1 um at L = 0.5 um
+    assert parts["word line"] == pytest.approx(10.5 * FF + chain().c_drain * 1.42 / 0.5)
+    wired, wired_parts = sizing.pulse_charge(chain(), 3.0, 10.5 * FF, 5.1, {"OUT": 2 * FF, "WL": 3 * FF})
+    assert wired - charge == pytest.approx(5.1 * 5 * FF)
+
+
 # the kit's files
 
 def test_body_effect_fit():

@@ -236,6 +236,71 @@ def word_line_chain(chain, vdd, vpp, c_word_line):
     return (stages, sizes, delay), (drawn_stages, drawn_sizes, drawn_delays), widths
 
 
+# the path from WLEN to WL as drawn in wl_drivers and wl_driver: (name, nFET W, pFET W, nFETs and pFETs in
+# series on the edge that matters, drain width on the output), each stage's output at its node of
+# ENABLE_NODES; every L is 0.5 um but that of the shifter's pFETs
+ENABLE_PATH = (
+    ("WLEN inverter", 2.0, 4.0, 1, 1, 6.0),
+    ("WLEN gate (NOR2)", 0.42, 1.0, 1, 2, 1.84),
+    ("EN inverter", 0.42, 1.0, 1, 1, 1.42),
+    ("NAND2 to S", 1.0, 1.0, 2, 1, 3.0),
+    ("level shifter", 1.0, 0.42, 1, 1, 1.42),
+    ("output stage", 0.42, 1.0, 1, 1, 1.42),
+)
+ENABLE_NODES = ("WLENB", "EN", "ENB", "S", "OUTB", "WL")
+SHIFTER_P_L = 1.0
+
+
+def enable_stages(chain, vdd, vpp, wiring=None):
+    """Stages from WLEN to WL as drawn, and their sizes; wiring maps a node of ENABLE_NODES to its wire in F.
+
+    Gates that hang on a node beside the path (the NAND2 that makes T, the shifter's other pFET) count with
+    its wire. The shifter's pull-down works against its pFET, still on, so the currents subtract.
+    """
+    wiring = wiring or {}
+    cu, drain = chain.c_unit, chain.c_drain / chain.c_unit
+
+    def gate(w, l=CHAIN_L):
+        return cu * w * l / CHAIN_L ** 2
+
+    beside = {"EN": 2 * gate(1.0), "S": 2 * gate(1.0), "OUTB": gate(0.42, SHIFTER_P_L)}
+    stages, sizes = [], []
+    for (name, n, p, series, series_p, drains), node in zip(ENABLE_PATH, ENABLE_NODES):
+        high = name in ("level shifter", "output stage")
+        supply = vpp if high else vdd
+        current_n = chain.current_n[vdd if name != "output stage" else vpp]
+        current_p = chain.current_p[supply]
+        if name == "level shifter":
+            current_n -= current_p * (p / SHIFTER_P_L) / (n / CHAIN_L)
+        stages.append(decoder.Stage(name, series, p / n, ROWS if name == "WLEN inverter" else 1, current_n, supply,
+                                    wiring.get(node, 0.0) + beside.get(node, 0.0),
+                                    inputs_per_s=1 if name == "level shifter" else None,
+                                    drain_per_s=drains / n * drain, series_p=series_p, current_p=current_p))
+        sizes.append(n / CHAIN_L)
+    return stages, sizes
+
+
+def enable_delays(chain, vdd, vpp, c_word_line, wiring=None):
+    """Each stage's delay from WLEN's rise to WL's, on the edge that each stage's output makes."""
+    stages, sizes = enable_stages(chain, vdd, vpp, wiring)
+    return decoder.edge_delays(stages, sizes, chain.c_unit, c_word_line, first_rising=False)
+
+
+def pulse_charge(chain, vdd, c_word_line, vpp, wiring=None):
+    """Charge drawn from VPP over one word-line pulse, up and down, as C V, and its parts in F.
+
+    The word line and OUT charge from VPP as the line rises, and OUTB as it falls. OUT carries the shifter's
+    drains on its side and the gate of the pFET on OUTB's side.
+    """
+    wiring = wiring or {}
+    stages, sizes = enable_stages(chain, vdd, VPP_LOW, wiring)
+    loads = decoder.loads(stages, sizes, chain.c_unit, c_word_line)
+    _, n, p, _, _, drains = ENABLE_PATH[-2]
+    out = chain.c_drain * drains / CHAIN_L + chain.c_unit * p * SHIFTER_P_L / CHAIN_L ** 2 + wiring.get("OUT", 0.0)
+    parts = {"word line": loads[-1], "OUTB": loads[-2], "OUT": out}
+    return sum(parts.values()) * vpp, parts
+
+
 @dataclass(frozen=True)
 class PumpDesign:
     c_fly_drawn: float = 10.0    # um, side of each flying MIM
