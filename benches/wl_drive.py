@@ -180,6 +180,9 @@ def figures(waves, vdd, address, lines, oxides):
     for side, name in CHARGES.items():
         drawn = -waves[f"i(v{side})"]
         result[name] = max(integral(time, drawn, rise - MARGIN, end) for _, rise, _, _, end in found) * 1e12
+    # the rise alone at 5.1 V, up to WLEN's fall, for the pump's droop on one word line
+    drawn = -waves["i(vmid)"]
+    result["charge_rise_pc"] = max(integral(time, drawn, rise - MARGIN, fall) for _, rise, fall, _, _ in found) * 1e12
     result["idle_na"] = integral(time, -waves["i(vhi)"], time[-1] - IDLE, time[-1]) / IDLE * 1e9
 
     # unselected lines either way from 0 V, and gate oxides, every instance
@@ -199,7 +202,7 @@ def main():
     waves, vdd, address, lines, oxides = read()
     result = figures(waves, vdd, address, lines, oxides)
     for name in ("delay_ns", "delay_fall_ns", "rise_ns", "fall_ns", "wl_8ns_v", "wl_20ns_v", "charge_48_pc",
-                 "charge_pc", "charge_54_pc", "idle_na", "disturb_v", "oxide_max_v"):
+                 "charge_pc", "charge_54_pc", "charge_rise_pc", "idle_na", "disturb_v", "oxide_max_v"):
         print(f"{name} = {result[name]:.5f}")
 
 

@@ -21,24 +21,28 @@ NODES = {"WLENB": "wlenb", "EN": "x0_en", "ENB": "x0_enb", "S": "x0_s", "OUTB": 
 
 # ngspice over hand; the hand figures take step inputs and leave out the current that flows through both
 # devices of a stage while it switches. The windows hold half and twice the ratios of the extracted run at
-# db33546 outside (signoff sim signoff/posboost.toml wl_drive --corner tt_3v0: delay 1.72, charge 1.84 at 5.1 V).
+# db33546 outside (signoff sim signoff/posboost.toml wl_drive --corner tt_3v0: delay 1.72, charge 1.84 at 5.1 V
+# over the pulse and 1.66 over the rise).
 WINDOWS = {
     "delay_ns": (1.1, 2.4),
     "charge_48_pc": (1.25, 2.6),
     "charge_pc": (1.25, 2.6),
     "charge_54_pc": (1.25, 2.6),
+    "charge_rise_pc": (1.2, 2.4),
 }
 CHARGE_VPP = {"charge_48_pc": sizing.VPP_LOW, "charge_pc": sizing.VPP_REGULATED, "charge_54_pc": sizing.VPP_HIGH}
 
 SAMPLE = ("wl_drive {corner}: delay_ns={delay}, delay_fall_ns=2.6178, rise_ns=0.36056, fall_ns=0.518, wl_8ns_v=4.8, "
-          "wl_20ns_v=4.8, charge_48_pc={charge_48}, charge_pc={charge}, charge_54_pc={charge_54}, idle_na=0.21163, "
+          "wl_20ns_v=4.8, charge_48_pc={charge_48}, charge_pc={charge}, charge_54_pc={charge_54}, "
+          "charge_rise_pc={charge_rise}, idle_na=0.21163, "
           "disturb_v=1e-05, oxide_max_v=5.4536\nNot a sign-off. Extracted netlists; runs in "
           "build/signoff/posboost.sim.wl_drive/spec\n")
-HAND = {"delay_ns": 1.5, "charge_48_pc": 0.17, "charge_pc": 0.18, "charge_54_pc": 0.19}
+HAND = {"delay_ns": 1.5, "charge_48_pc": 0.17, "charge_pc": 0.18, "charge_54_pc": 0.19, "charge_rise_pc": 0.12}
 
 
-def sample(delay=2.4707, charge_48=0.31623, charge=0.34383, charge_54=0.373, corner=CORNER):
-    return SAMPLE.format(corner=corner, delay=delay, charge_48=charge_48, charge=charge, charge_54=charge_54)
+def sample(delay=2.4707, charge_48=0.31623, charge=0.34383, charge_54=0.373, charge_rise=0.197, corner=CORNER):
+    return SAMPLE.format(corner=corner, delay=delay, charge_48=charge_48, charge=charge, charge_54=charge_54,
+                         charge_rise=charge_rise)
 
 
 def wiring(netlist):
@@ -64,6 +68,10 @@ def hand_figures(tmp_path, wires):
     found = {"delay_ns": sum(sizing.enable_delays(chain, corner.vdd, sizing.VPP_LOW, WORD_LINE, wires)) * 1e9}
     for name, vpp in CHARGE_VPP.items():
         found[name] = sizing.pulse_charge(chain, corner.vdd, WORD_LINE, vpp, wires)[0] * 1e12
+
+    # the rise charges the word line and OUT
+    parts = sizing.pulse_charge(chain, corner.vdd, WORD_LINE, sizing.VPP_REGULATED, wires)[1]
+    found["charge_rise_pc"] = (parts["word line"] + parts["OUT"]) * sizing.VPP_REGULATED * 1e12
     return found
 
 
@@ -106,6 +114,12 @@ def test_delay_off_by_two_fails(factor):
 def test_charge_off_by_two_fails(factor):
     wrong = misses(sample(charge=0.34383 * factor), HAND)
     assert [line.split()[0] for line in wrong] == ["charge_pc"]
+
+
+@pytest.mark.parametrize("factor", [0.5, 2])
+def test_rise_charge_off_by_two_fails(factor):
+    wrong = misses(sample(charge_rise=0.197 * factor), HAND)
+    assert [line.split()[0] for line in wrong] == ["charge_rise_pc"]
 
 
 def test_other_corner_fails():

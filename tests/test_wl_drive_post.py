@@ -16,7 +16,7 @@ CHARGE = {"lo": 0.15, "mid": 0.16, "hi": 0.17}      # pC, each pulse
 WINDOW = 35.0        # ns, 1 ns before WLEN's rise to 1 ns before the next address change
 CELLS = posts.ROOT / "cells"
 FIGURES = ["delay_ns", "delay_fall_ns", "rise_ns", "fall_ns", "wl_8ns_v", "wl_20ns_v", "charge_48_pc", "charge_pc",
-           "charge_54_pc", "idle_na", "disturb_v", "oxide_max_v"]
+           "charge_54_pc", "charge_rise_pc", "idle_na", "disturb_v", "oxide_max_v"]
 
 
 def rise_of(row):
@@ -51,13 +51,18 @@ def word_line(row, vpp, delay=DELAY, fall_delay=FALL_DELAY, top=None, high=None)
             (fall, high), (fall + fall_delay - RAMP / 2, high), (fall + fall_delay + RAMP / 2, 0.0), (END, 0.0)]
 
 
-def source_current(idle, charges, delay=DELAY):
-    """The VPP source's current: idle throughout, and a triangle of each row's charge while its line rises."""
+def source_current(idle, charges, delay=DELAY, falls=None):
+    """The VPP source's current: idle throughout, and a triangle of each row's charge while its line rises,
+    and of falls[row] while it falls."""
     points = [(0.0, -idle * 1e-9)]
     for row, charge in enumerate(charges):
-        middle = rise_of(row) + delay
-        peak = 2 * charge / RAMP * 1e-3
-        points += [(middle - RAMP / 2, -idle * 1e-9), (middle, -idle * 1e-9 - peak), (middle + RAMP / 2, -idle * 1e-9)]
+        edges = [(rise_of(row) + delay, charge)]
+        if falls:
+            edges.append((rise_of(row) + 20.0 + FALL_DELAY, falls[row]))
+        for middle, amount in edges:
+            peak = 2 * amount / RAMP * 1e-3
+            points += [(middle - RAMP / 2, -idle * 1e-9), (middle, -idle * 1e-9 - peak),
+                       (middle + RAMP / 2, -idle * 1e-9)]
     return points + [(END, -idle * 1e-9)]
 
 
@@ -193,6 +198,23 @@ def test_largest_charge(tmp_path, charges):
     result = post(tmp_path, found)
     assert result["charge_pc"] == pytest.approx(0.2 + IDLE["mid"] * WINDOW * 1e-9, abs=2e-5)
     assert result["charge_48_pc"] == pytest.approx(CHARGE["lo"], abs=2e-5)
+
+
+def test_rise_charge_leaves_out_the_fall(tmp_path):
+    found = shapes()
+    found["i(vmid)"] = source_current(IDLE["mid"], [0.2] * ROWS, falls=[0.15] * ROWS)
+    result = post(tmp_path, found)
+    assert result["charge_rise_pc"] == pytest.approx(0.2 + IDLE["mid"] * 21e-9, abs=2e-5)
+    assert result["charge_pc"] == pytest.approx(0.35 + IDLE["mid"] * WINDOW * 1e-9, abs=2e-5)
+
+
+@pytest.mark.parametrize("rises", [(0.21, 0.19), (0.19, 0.21)])
+def test_largest_rise_charge(tmp_path, rises):
+    found = shapes()
+    per_row = [0.1] * ROWS
+    per_row[2], per_row[5] = rises
+    found["i(vmid)"] = source_current(IDLE["mid"], per_row, falls=[0.3] * ROWS)
+    assert post(tmp_path, found)["charge_rise_pc"] == pytest.approx(0.21 + IDLE["mid"] * 21e-9, abs=2e-5)
 
 
 def test_idle_from_the_high_source(tmp_path):
