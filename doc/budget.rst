@@ -124,14 +124,49 @@ their control blocks, so ngspice prints no run time. The whole of
 ``reg_trip`` with its 40 samples took 116 s of user time and ``reg_loop``
 33 s, together about 2.5 CPU-minutes.
 
+Word-line drivers
+-----------------
+
+``wl_drive`` is one transient of 380 ns of three extracted ``wl_drivers``,
+each row pulsed in turn, and its post script reads some 240 waveforms. Its
+rows make ``signoff run`` run it at the six corners, and
+``tests/test_wl_drive.py`` runs it once more at tt_3v0.
+
+.. list-table:: CPU time per corner, in seconds
+   :header-rows: 1
+   :widths: 50 50
+
+   * - corner
+     - user time
+   * - tt_3v0
+     - 90.3
+   * - tt_3v6
+     - 98.1
+   * - ss_3v0
+     - 114.6
+   * - ss_3v6
+     - 103.4
+   * - ff_3v0
+     - 109.3
+   * - ff_3v6
+     - 121.6
+
+The times are the user time of ``signoff sim signoff/posboost.toml wl_drive
+--corner CORNER`` under ``/usr/bin/time``, one corner after another, on the
+files of commit db33546, with pytest running beside them for part of the
+time. The six corners take 10.6 CPU-minutes and the pytest run about 1.5
+more.
+
 Projected total
 ---------------
 
-The four benches take about 8 CPU-minutes in ``signoff run``, and pytest
-runs each once more at one corner. A clean clone's ``.ci/run`` at commit
-db1b899 took 3 min 5 s and 12 min 17 s of user time on the 8-core machine,
-of which ``signoff run``'s spec group took 65 s, so on 2 cores CI needs about
-6 to 7 minutes, well under the 50 minute mark.
+The four pump benches take about 8 CPU-minutes in ``signoff run`` and
+``wl_drive`` about 11, and pytest runs each once more at one corner. A clean
+clone's ``.ci/run`` at commit db1b899 took 3 min 5 s and 12 min 17 s of user
+time on the 8-core machine, of which ``signoff run``'s spec group took 65 s,
+so before ``wl_drive`` CI needed about 6 to 7 minutes on 2 cores. With it,
+about 13 CPU-minutes more make some 13 to 14 minutes on 2 cores, well under
+the 50 minute mark.
 
 Hand analysis
 -------------

@@ -19,8 +19,11 @@ part is named and stands in ``signoff/pending`` until it lands.
      - The fault shrinks the level-shifting driver's output pFET, the only
        pull-up of the word line, to a tabled long-channel size. One run
        chooses the size by showing the word line below 4.3 V at 20 ns.
-     - The ``ls_pfet_shrunk`` fault and its sizing run, with ``wl_driver``
-       and the ``write`` bench (not built yet).
+     - The sizing run: a copy of commit f1e460c with the output stage's
+       pFET at 0.42/20 gave the word line at 20 ns at 2.92 V at tt_3v0 and
+       3.76 V at ff_3v0 with VPP = 4.8 V (``wl_drive``, extracted;
+       ``doc/wl_driver.rst``). The fault's patch and entry come with the
+       ``write`` bench (not built yet).
    * - R2
      - Native equaliser in ``dram_pre`` leaks with PRE low
      - All ``dram_pre`` devices are ``nfet_g5v0d10v5``. The native
@@ -127,9 +130,11 @@ that will carry them are described.
      - what was done
    * - The read signal is measured without the word-line driver's delay
        (WL rises 8 ns after WLEN at the pump port).
-     - not built yet
-     - The sense bench and ``dram_column`` must drive the word line from the
-       extracted driver or its waveform.
+     - waveforms recorded
+     - The extracted ``wl_drivers`` puts the word line at half of VPP 1.6 to
+       3.1 ns after WLEN and at VPP by 8 ns at every corner. Row 0's
+       waveforms at VPP = 4.8 and 5.4 V are in ``tests/cases/wl_waveforms/``;
+       the sense bench and ``dram_column`` must use them or the driver.
    * - The pump regulator has no Monte Carlo (R13).
      - built
      - ``reg_trip`` ramps the extracted ``pump_reg`` alone at every corner
@@ -178,15 +183,46 @@ the plan does not cover.
    * - The word line of eight cells is light, so equal-delay sizing of the
        five-stage decoder row asks for devices below the smallest tabled
        size, and the row drives the word line to half of VPP in under 1 ns.
-     - not built yet
-     - The hand analysis draws the nearest tabled sizes. ``wl_driver`` and the
-       run that chooses the ``ls_pfet_shrunk`` size start from them.
+     - built
+     - ``wl_driver`` started from the nearest tabled sizes and was changed for
+       the gate oxides and VPP's charge (R31, ``doc/wl_driver.rst``).
    * - At ss with a 2.85 V supply, the pump's refined output current at
        5.1 V leaves out the charge conducted during each edge, which took
        0.053 pC of a hand charge of 0.18 pC at tt_3v0 (extracted doubler,
        commit c2bb9da).
      - not built yet
      - ``pump_load`` must show the capacity at ss_3v0 and ff_3v0.
+
+Word-line drivers
+-----------------
+
+The first extracted ``wl_drivers`` raised one more finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - finding
+     - what the design does
+     - covered by
+   * - R31
+     - The row sized by the hand analysis let OUTB float while OUT fell, and
+       OUTB dipped 0.22 to 0.25 V below VSS, so 5.62 to 5.65 V stood across the gate
+       oxides of the pFETs on VPP at VPP = 5.4 V. The row also drew 0.366 pC
+       from VPP at 5.1 V for each pulse, where the hand analysis gives
+       0.094 pC for a rise from the C V of the word line and the driver's
+       nodes, because the layout's wiring and the current through both
+       devices of a switching stage add to it.
+     - The shifter's inputs come from cross-coupled NAND2s, so that one side
+       is always pulled down, and the shifter's and the output stage's sizes
+       cut the charge to 0.34 pC a pulse, about 0.2 pC of it on the rise
+       (``doc/wl_driver.rst``). The pump's budgets still take 0.094 pC: a
+       rise drops 16 pF by about 12 mV, not 5.9 mV, and a word line toggled
+       every 100 ns draws 3.4 uA.
+     - ``wl_oxide`` at every corner, and ``tests/test_wl_drive.py``. The
+       pump's side stands as ``open:vpp_pump:word_line_charge`` for the
+       regulator's bounds and ``pump_load``.
 
 First measurements
 ------------------

@@ -62,8 +62,10 @@ smaller of the two reads) and ``offset_v`` (signed). A further case measures
 the leakage of ``dram_pre`` with PRE low.
 
 The bench must drive the word line as ``dram_column`` requires, from the
-extracted ``wl_driver`` or its recorded waveform, with SAE timed from WLEN as in
-the tile timing. The run that recorded a waveform is named in the bench.
+extracted ``wl_drivers`` or its recorded waveform, with SAE timed from WLEN as
+in the tile timing. Row 0's waveforms at every corner on VPP of 4.8 and 5.4 V
+are in ``tests/cases/wl_waveforms/`` (``doc/wl_driver.rst``), each naming the
+run that recorded it.
 
 Pattern bench
 -------------

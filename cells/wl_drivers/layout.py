@@ -32,7 +32,7 @@ def build(layout):
         raise ValueError("wl_drivers: every instance must be a wl_driver row")
     top = layout.create_cell("wl_drivers")
 
-    # the rows' pins would join the eight rows' A, B, C and WL by name, so the pins go on this cell's buses
+    # the rows' pins could join the eight rows' A, B, C and WL by name, so the pins go on this cell's buses
     row, row_tracks = tracked(layout, "wl_drivers_row", row_ports, row_devices, pins=False)
     inputs, input_tracks = tracked(layout, "wl_drivers_in", INPUT_PORTS, devices, labels, pins=False)
 

@@ -48,7 +48,7 @@ def tracked(layout, name, ports, devices, labels=(), pins=True):
     """The cell of block() and its metal3 track of each net; without pins, the cell carries no pin or label.
 
     A block placed more than once on different nets leaves its pins to the cell above, since two instances'
-    labels of one name on different nets would be read as one net.
+    labels of one name on different nets could be read as one net.
     """
     ports, devices, labels, _ = check(ports, devices, labels)
     wells = []
