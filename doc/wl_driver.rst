@@ -315,6 +315,14 @@ All three rows of the project hold at every corner: the word line at 20 ns
 8 ns. The largest oxide stress is VPP itself across an off device, plus
 dips of up to 57 mV below VSS of OUT, OUTB, S and T as the shifter switches.
 
+The crossings were run once outside signoff, from copies of the ss_3v0 deck
+of the run above with the kit's sf and fs files and typical resistors and
+capacitors, at sf with 3.0 V at -40 C and 85 C and at fs with 3.6 V at -40 C
+and 3.0 V at 85 C. Every row held: the word line at 20 ns at 4.800 V, the
+largest gate oxide 5.452 to 5.457 V, WLEN to WL 1.79 to 2.72 ns, and a
+pulse's charge at 5.1 V 0.333 to 0.354 pC. The idle current from VPP at
+5.4 V rose to 9.1 nA at sf and 85 C.
+
 Against the hand figures
 ------------------------
 

@@ -22,7 +22,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` 
 
 `make` builds every GDS and netlist into `build/`.
 
-A cell can be given as a device list in `cells/NAME/devices.py` (`PORTS`, `DEVICES`, `LABELS` and `CAPACITORS`, checked by `posboost.devices`). A device's body is implied (nFETs on VSS, pFETs on VDD) unless it is a pFET that names its own well. `python -m posboost.schematic cells/NAME` writes its `NAME.sch`, which is committed beside the list and changed only through it. A logic-like cell's `layout.py` calls `posboost.primitives.rows.block`; `pump_reg` draws its divider beside such a block.
+A cell can be given as a device list in `cells/NAME/devices.py` (`PORTS`, `DEVICES`, `LABELS`, `CAPACITORS` and `INSTANCES` of other such cells, checked by `posboost.devices`). A device's body is implied (nFETs on VSS, pFETs on VDD) unless it is a pFET that names its own well. `python -m posboost.schematic cells/NAME` writes its `NAME.sch` and `NAME.sym`, which are committed beside the list and changed only through it. A logic-like cell's `layout.py` calls `posboost.primitives.rows.block`, which gives each body net's pFETs an n-well ring of their own; `pump_reg` draws its divider beside such a block, and `wl_drivers` stacks eight rows on metal4 buses.
 
 `make test` runs pytest, the hand analysis's ngspice comparisons into `build/hand/`, then `signoff run signoff/posboost.toml`, and then prints `signoff/pending`. It fails when pytest fails, when a comparison cannot run, or when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR.
 
