@@ -206,6 +206,8 @@ def _siblings(folder, entries):
         if not isinstance(entry, (tuple, list)) or len(entry) != 3:
             continue
         cell = entry[1]
+        if cell == pathlib.Path(folder).resolve().name:
+            raise ValueError(f"{entry[0]}: {cell} cannot hold an instance of itself")
         if isinstance(cell, str) and NAME.match(cell) and cell not in cells:
             sibling = pathlib.Path(folder).resolve().parent / cell
             if (sibling / "devices.py").exists():

@@ -254,6 +254,26 @@ def test_bad_instance_is_refused(entry, message):
         check("VDD VSS A Y", INVERTER, instances=[entry], cells=INSTANCE_PORTS)
 
 
+def test_cell_holding_itself_is_refused(tmp_path):
+    folder = tmp_path / "loop"
+    folder.mkdir()
+    (folder / "devices.py").write_text('PORTS = "VSS A Y"\n'
+                                       'DEVICES = [("MN1", "nfet_g5v0d10v5", 1, 0.5, 1, "Y", "A", "VSS")]\n'
+                                       'INSTANCES = [("X1", "loop", "VSS Y A")]\n')
+    with pytest.raises(ValueError, match="cannot hold an instance of itself"):
+        load(folder)
+
+
+def test_instances_read_beside_the_cell(tmp_path):
+    for name, text in (("inv", 'PORTS = "VSS A Y"\nDEVICES = [("MN1", "nfet_g5v0d10v5", 1, 0.5, 1, "Y", "A", "VSS")]\n'),
+                       ("pair", 'PORTS = "VSS A Z"\nDEVICES = [("MN1", "nfet_g5v0d10v5", 1, 0.5, 1, "Z", "Y", "VSS")]\n'
+                                'INSTANCES = [("X1", "inv", "VSS A Y")]\n')):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "devices.py").write_text(text)
+    assert instances(tmp_path / "pair") == [("X1", "inv", ("VSS", "A", "Y"))]
+    assert load(tmp_path / "pair")[0] == ["VSS", "A", "Z"]
+
+
 def test_port_on_an_instance_alone_is_accepted():
     check("VDD VSS A Y W", INVERTER, instances=[("X1", "inv", "VDD VSS Y W")], cells=INSTANCE_PORTS)
 
