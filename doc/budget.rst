@@ -162,11 +162,11 @@ Projected total
 
 The four pump benches take about 8 CPU-minutes in ``signoff run`` and
 ``wl_drive`` about 11, and pytest runs each once more at one corner. A clean
-clone's ``.ci/run`` at commit db1b899 took 3 min 5 s and 12 min 17 s of user
-time on the 8-core machine, of which ``signoff run``'s spec group took 65 s,
-so before ``wl_drive`` CI needed about 6 to 7 minutes on 2 cores. With it,
-about 13 CPU-minutes more make some 13 to 14 minutes on 2 cores, well under
-the 50 minute mark.
+clone's ``.ci/run`` at commit 5a10b89 took 8 min 23 s and 31 min of user
+time on the 8-core machine, and ``signoff run`` alone in that clone took
+4 min 26 s and 26 min of user time. On 2 cores CI therefore needs about 16
+to 19 minutes, under the 50 minute mark. Before ``wl_drive``, at commit
+db1b899, it took 3 min 5 s and 12 min 17 s of user time.
 
 Hand analysis
 -------------
