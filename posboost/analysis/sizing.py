@@ -251,6 +251,11 @@ ENABLE_NODES = ("WLENB", "EN", "ENB", "S", "OUTB", "WL")
 SHIFTER_P_L = 1.0
 
 
+def _gate(chain, w, l=CHAIN_L):
+    """Gate capacitance of a W x L device, from the chain's per-square figure at CHAIN_L."""
+    return chain.c_unit * w * l / CHAIN_L ** 2
+
+
 def enable_stages(chain, vdd, vpp, wiring=None):
     """Stages from WLEN to WL as drawn, and their sizes; wiring maps a node of ENABLE_NODES to its wire in F.
 
@@ -258,12 +263,8 @@ def enable_stages(chain, vdd, vpp, wiring=None):
     its wire. The shifter's pull-down works against its pFET, still on, so the currents subtract.
     """
     wiring = wiring or {}
-    cu, drain = chain.c_unit, chain.c_drain / chain.c_unit
-
-    def gate(w, l=CHAIN_L):
-        return cu * w * l / CHAIN_L ** 2
-
-    beside = {"EN": 2 * gate(1.0), "S": 2 * gate(1.0), "OUTB": gate(0.42, SHIFTER_P_L)}
+    drain = chain.c_drain / chain.c_unit
+    beside = {"EN": 2 * _gate(chain, 1.0), "S": 2 * _gate(chain, 1.0), "OUTB": _gate(chain, 0.42, SHIFTER_P_L)}
     stages, sizes = [], []
     for (name, n, p, series, series_p, drains), node in zip(ENABLE_PATH, ENABLE_NODES):
         high = name in ("level shifter", "output stage")
@@ -295,8 +296,8 @@ def pulse_charge(chain, vdd, c_word_line, vpp, wiring=None):
     wiring = wiring or {}
     stages, sizes = enable_stages(chain, vdd, VPP_LOW, wiring)
     loads = decoder.loads(stages, sizes, chain.c_unit, c_word_line)
-    _, n, p, _, _, drains = ENABLE_PATH[-2]
-    out = chain.c_drain * drains / CHAIN_L + chain.c_unit * p * SHIFTER_P_L / CHAIN_L ** 2 + wiring.get("OUT", 0.0)
+    _, _, p, _, _, drains = ENABLE_PATH[-2]
+    out = chain.c_drain * drains / CHAIN_L + _gate(chain, p, SHIFTER_P_L) + wiring.get("OUT", 0.0)
     parts = {"word line": loads[-1], "OUTB": loads[-2], "OUT": out}
     return sum(parts.values()) * vpp, parts
 
