@@ -1,18 +1,31 @@
-* reg_loop: pump_reg, pump_osc and pump_clk with two pump_doubler on 16 pF; VPP rises through the upper trip
+* reg_loop: pump_reg, pump_osc and pump_clk with two pump_doubler on 16 pF; VPP regulated under a word-line load
 
-.param cout=16p t1=7.5u
+.param cout=16p t1=13u tstop={t1+9u}
+
+* the largest charge that a word-line pulse draws from VPP at 5.1 V, on the rise and on the fall, in the
+* extracted wl_drive bench: doc/wl_driver.rst (Consequences for the pump), signoff sim signoff/posboost.toml
+* wl_drive at commit 0825ff3. The hand analysis's 0.094 pC leaves out the layout's wiring and the current
+* through both devices of a switching stage (R31 in doc/design_review.rst).
+.param qrise=0.20p qfall=0.15p
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vref vref 0 1.275
 .model sforce sw vt=0.5 vh=0 ron=1 roff=1e12
 
-* until t1 the oscillator is off and a source ramps VPP slowly up through the upper trip, which gives the
-* tap's level at the trip, and back to 5.04 V, under the lower trip; at t1 the source lets go and EN rises
+* until t1 the oscillator is off and a source ramps VPP at 27 mV/us up through the upper trip and back down
+* through the lower one to 5.04 V, which gives the tap's level at each trip; at t1 the source lets go and EN
+* rises. The fall is as slow as the rise because the comparator's delay on a fall of 0.32 V/us put the lower
+* level 6 mV low at the tap.
 ven en 0 pwl(0 0 {t1} 0 {t1+0.2n} {vdd})
-vforce force vss pwl(0 5.04 0.5u 5.04 6.5u 5.2 7u 5.04)
+vforce force vss pwl(0 5.04 0.5u 5.04 6.5u 5.2 12.5u 5.04)
 vhold hold vss pwl(0 1 {t1-0.5n} 1 {t1} 0)
 sforce vpp force hold vss sforce
+
+* a word line toggled every 100 ns from t1 + 50 ns, its fall 20 ns after its rise, each charge drawn as a
+* triangle 4 ns wide. ngspice takes a pulse width of 0 as the whole run, so the top is 1 ps wide.
+irise vpp vss pulse(0 {qrise/2n} {t1+50n} 2n 2n 1p 100n)
+ifall vpp vss pulse(0 {qfall/2n} {t1+70n} 2n 2n 1p 100n)
 
 xreg vdd vss vpp vref en pump_on pump_reg
 xosc vdd vss en pump_on p1 p1b p2 p2b pump_osc
@@ -21,9 +34,9 @@ x1 vdd vss vpp clk1 clkb1 pump_doubler
 x2 vdd vss vpp clk2 clkb2 pump_doubler
 cout vpp vss {cout}
 
-.tran 50p 7.9u 0 2n
+.tran 50p {tstop} 0 2n
 
-* benches/reg_loop.py gives the trip, the delay and the edges; quit keeps batch mode from running twice
+* benches/reg_loop.py gives the trips and each burst's figures; quit keeps batch mode from running twice
 .control
 set wr_singlescale
 set wr_vecnames

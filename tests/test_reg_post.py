@@ -8,7 +8,7 @@ TRIP_HEADER = "time v(vpp) v(pump_on) v(xdut.tap)"
 TRIP_FIGURES = ["hysteresis_v", "pump_on_edges", "tap_high_v", "tap_low_v", "trip_high_v", "trip_low_v"]
 FAILED_TRIP = ["hysteresis_v", "pump_on_edges", "trip_high_v", "trip_low_v"]
 LOOP_HEADER = "time v(vpp) v(xreg.tap) v(xreg.cmp) v(pump_on) v(clk1) v(clk2)"
-T1 = 7.5           # us, as in benches/reg_loop.py
+T1 = 13.0          # us, as in benches/reg_loop.py
 
 
 def step(time, edges, width=1e-3):
@@ -92,22 +92,39 @@ def test_garbled_trip_file_fails(tmp_path):
     assert result.returncode != 0
 
 
-def loop_waves(cross=7.7, stop_after=2.0, spacing=5.0, level=1.28, trip=True, stop=True, reach=None):
-    """A loop run in us, with times after the crossing in ns: plates every spacing ns from T1 until
-    stop_after ns past the crossing, PUMP_ON falling stop_after ns past it; the tap rises through level
-    at cross, or only up to reach when that is given."""
-    time = np.concatenate([np.linspace(0, T1, 7501)[:-1], np.linspace(T1, 7.9, 40001)])
-    after = [1.26, level, level + 0.05] if reach is None else [1.26, reach, reach]
-    tap = np.where(time < T1, np.interp(time, [0, 6, 7, 7.5], [1.26, 1.30, 1.26, 1.26]),
-                   np.interp(time, [T1, cross, 7.9], after))
-    cmp_edges = [np.interp(level, tap[time < 6.5], time[time < 6.5])] if trip else []
-    cmp_edges += [6.8] if trip else []
-    end = cross + stop_after * 1e-3
-    plates = np.arange(T1 + 0.001, end if stop else 7.9, spacing * 1e-3)
-    pump_on = VDD * (step(time, [T1, end] if stop else [T1]))
-    clk = VDD * step(time, plates)
+BURST = (1, 3.0, 1.29, 1.265)
+
+
+def loop_waves(bursts=(BURST,) * 4, level=1.28, low=1.27):
+    """A loop run in us, whole bursts as given and part of one more. Burst k starts at T1 + 0.5k us + 0.5 ns,
+    its plates on CLK1 come every 5 ns from 1 ns after the start, and the tap crosses level 100.5 ns after
+    the start. A burst is (plate edges after the crossing, ns from the crossing to PUMP_ON's fall, the tap
+    there at its peak, the tap at the next burst's first plate); the tap passes low 50.5 ns before the
+    next start. VPP is four times the tap."""
+    starts = T1 + 0.0005 + 0.5 * np.arange(len(bursts) + 1)
+    end = starts[-1] + 0.2
+    time = np.concatenate([np.linspace(0, T1, 13001)[:-1], np.linspace(T1, end, round((end - T1) * 1e4) + 1)])
+    points = [(0, 1.26), (6, 1.30), (12, 1.26), (T1, 1.26)]
+    plates, pump_edges = [], []
+    bottom = 1.265
+    for start, burst in zip(starts, list(bursts) + [None]):
+        cross = start + 0.1005
+        points += [(start + 0.001, bottom), (cross, level)]
+        pump_edges.append(start)
+        if burst is None:
+            points.append((end, level + 0.005))
+            plates += list(np.arange(start + 0.001, end, 0.005))
+            break
+        edges, stop, peak, bottom = burst
+        plates += list(start + 0.001 + 0.005 * np.arange(20 + edges))
+        points += [(cross + stop * 1e-3, peak), (start + 0.4495, low)]
+        pump_edges.append(cross + stop * 1e-3)
+
+    tap = np.interp(time, *zip(*points))
+    cmp_edges = [6 * (level - 1.26) / 0.04, 6 + 6 * (1.30 - low) / 0.04]
     return {"time": time * 1e-6, "v(vpp)": 4 * tap, "v(xreg.tap)": tap, "v(xreg.cmp)": VDD * step(time, cmp_edges),
-            "v(pump_on)": pump_on, "v(clk1)": clk, "v(clk2)": clk}
+            "v(pump_on)": VDD * step(time, pump_edges), "v(clk1)": VDD * step(time, plates),
+            "v(clk2)": np.zeros_like(time)}
 
 
 def loop(tmp_path, waves, header=LOOP_HEADER):
@@ -115,53 +132,96 @@ def loop(tmp_path, waves, header=LOOP_HEADER):
     return posts.run("reg_loop.py", tmp_path, VDD)
 
 
-LOOP_FIGURES = ["edges_after_trip", "loop_delay_ns", "tap_trip_v", "vpp_at_crossing_v", "vpp_peak_v"]
+LOOP_FIGURES = ["bursts", "burst_pp_v", "edges_after_trip", "loop_delay_ns", "pp_edges", "pp_start_delay_ns",
+                "pp_start_droop_mv", "pp_vpp_at_crossing_v", "tap_trip_low_v", "tap_trip_v", "vpp_at_crossing_v",
+                "vpp_peak_v"]
+FAILED_LOOP = ["bursts", "burst_pp_v", "edges_after_trip", "loop_delay_ns", "tap_trip_low_v", "tap_trip_v",
+               "vpp_peak_v"]
 
 
-def test_one_edge_after_the_crossing(tmp_path):
-    # plates at 0.001 us past T1 and every 5 ns: the one at 7.701 us is the only one after the crossing
-    waves = loop_waves(cross=7.6995, stop_after=3.0)
-    waves["v(clk2)"] = np.zeros_like(waves["time"])
-    found = posts.figures(loop(tmp_path, waves), LOOP_FIGURES)
-    assert found["edges_after_trip"] == 1
+def test_four_bursts(tmp_path):
+    found = posts.figures(loop(tmp_path, loop_waves()), LOOP_FIGURES)
+    assert found["bursts"] == 4
     assert found["tap_trip_v"] == pytest.approx(1.28, abs=1e-4)
+    assert found["tap_trip_low_v"] == pytest.approx(1.27, abs=1e-4)
+    assert found["edges_after_trip"] == 1
     assert found["loop_delay_ns"] == pytest.approx(3.0, abs=0.01)
+    assert found["vpp_at_crossing_v"] == pytest.approx(5.12, abs=1e-4)
+    assert found["vpp_peak_v"] == pytest.approx(5.16, abs=1e-4)
+    assert found["burst_pp_v"] == pytest.approx(0.10, abs=1e-4)
+    assert found["pp_edges"] == 2
+    assert found["pp_start_delay_ns"] == pytest.approx(51.5, abs=0.2)
+    assert found["pp_start_droop_mv"] == pytest.approx(20.0, abs=0.1)
 
 
-def test_two_edges_after_the_crossing(tmp_path):
-    # the same edge on CLK1 and on CLK2, one past the row's bound
-    found = posts.figures(loop(tmp_path, loop_waves(cross=7.6995, stop_after=3.0)), LOOP_FIGURES)
-    assert found["edges_after_trip"] == 2
-
-
-def test_late_stop_counts_more_edges(tmp_path):
-    found = posts.figures(loop(tmp_path, loop_waves(cross=7.6995, stop_after=12.0)), LOOP_FIGURES)
-    assert found["edges_after_trip"] == 6
-    assert found["loop_delay_ns"] == pytest.approx(12.0, abs=0.01)
+@pytest.mark.parametrize("edges, both_plates, counted", [(1, False, 1), (2, False, 2), (1, True, 2)])
+def test_edges_at_the_bound(tmp_path, edges, both_plates, counted):
+    waves = loop_waves(((edges, 3.0, 1.29, 1.265),) * 4)
+    if both_plates:
+        waves["v(clk2)"] = waves["v(clk1)"]
+    assert posts.figures(loop(tmp_path, waves), LOOP_FIGURES)["edges_after_trip"] == counted
 
 
 def test_delay_runs_to_the_last_edge_when_it_is_later(tmp_path):
-    waves = loop_waves(cross=7.6995, stop_after=3.0)
-    time = waves["time"] * 1e6
-    waves["v(clk2)"] = VDD * step(time, list(np.arange(T1 + 0.001, 7.7, 5e-3)) + [7.7035, 7.7045])
-    found = posts.figures(loop(tmp_path, waves), LOOP_FIGURES)
-    assert found["loop_delay_ns"] == pytest.approx(5.0, abs=0.01)
+    # three edges 0.5, 5.5 and 10.5 ns after the crossing, PUMP_ON's fall at 3 ns
+    found = posts.figures(loop(tmp_path, loop_waves(((3, 3.0, 1.29, 1.265),) * 4)), LOOP_FIGURES)
+    assert found["loop_delay_ns"] == pytest.approx(10.5, abs=0.01)
+
+
+def test_ripple_just_over_the_bound(tmp_path):
+    found = posts.figures(loop(tmp_path, loop_waves((BURST,) * 3 + ((1, 3.0, 1.302625, 1.265),))), LOOP_FIGURES)
+    assert found["burst_pp_v"] == pytest.approx(0.1505, abs=1e-4)
+    assert found["burst_pp_v"] > 0.15
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0), (1, 0, 3, 2), (2, 3, 0, 1)])
+def test_worst_of_each_figure(tmp_path, order):
+    # the most edges, the longest delay, the highest peak and the largest ripple each in a burst of its own,
+    # and each of them first in one order and last in another
+    bursts = [(3, 12.0, 1.29, 1.265), (1, 20.0, 1.29, 1.265), (1, 3.0, 1.30, 1.268), (2, 3.0, 1.295, 1.26)]
+    found = posts.figures(loop(tmp_path, loop_waves([bursts[k] for k in order])), LOOP_FIGURES)
+    assert found["edges_after_trip"] == 3
+    assert found["loop_delay_ns"] == pytest.approx(20.0, abs=0.01)
+    assert found["vpp_peak_v"] == pytest.approx(5.20, abs=1e-4)
+    assert found["burst_pp_v"] == pytest.approx(0.14, abs=1e-4)
+    assert found["pp_edges"] == 3
+    assert found["pp_start_droop_mv"] == pytest.approx(40.0, abs=0.1)
+
+
+def test_three_bursts_fail(tmp_path):
+    found = posts.figures(loop(tmp_path, loop_waves((BURST,) * 3)), FAILED_LOOP)
+    assert found["bursts"] == 3
+    assert found["edges_after_trip"] == 99
+    assert found["loop_delay_ns"] == pytest.approx(1700.5, abs=0.1)
+    assert found["burst_pp_v"] == 9.99
+    assert found["vpp_peak_v"] == pytest.approx(5.16, abs=1e-4)
 
 
 def test_no_stop_fails(tmp_path):
-    found = posts.figures(loop(tmp_path, loop_waves(stop=False)), LOOP_FIGURES)
+    waves = loop_waves()
+    waves["v(pump_on)"] = VDD * step(waves["time"] * 1e6, [T1 + 0.0005])
+    found = posts.figures(loop(tmp_path, waves), FAILED_LOOP)
+    assert found["bursts"] == 0
     assert found["edges_after_trip"] == 99
-    assert found["loop_delay_ns"] == pytest.approx(400.0, abs=0.1)
+    assert found["loop_delay_ns"] == pytest.approx(2200.5, abs=0.1)
 
 
 def test_no_crossing_fails(tmp_path):
-    found = posts.figures(loop(tmp_path, loop_waves(reach=1.27)), ["edges_after_trip", "loop_delay_ns", "tap_trip_v"])
+    waves = loop_waves()
+    waves["v(xreg.tap)"] = np.minimum(waves["v(xreg.tap)"], 1.279)
+    found = posts.figures(loop(tmp_path, waves), FAILED_LOOP)
     assert found["edges_after_trip"] == 99
+    assert found["burst_pp_v"] == 9.99
 
 
-def test_no_trip_before_t1_fails(tmp_path):
-    found = posts.figures(loop(tmp_path, loop_waves(trip=False)), ["edges_after_trip", "loop_delay_ns"])
+@pytest.mark.parametrize("cmp_edges, levels", [([], []), ([3.0], ["tap_trip_v"])])
+def test_no_trip_before_t1_fails(tmp_path, cmp_edges, levels):
+    waves = loop_waves()
+    waves["v(xreg.cmp)"] = VDD * step(waves["time"] * 1e6, cmp_edges)
+    found = posts.figures(loop(tmp_path, waves), ["bursts", "burst_pp_v", "edges_after_trip", "loop_delay_ns",
+                                                  "vpp_peak_v"] + levels)
     assert found["edges_after_trip"] == 99
+    assert found["vpp_peak_v"] == pytest.approx(5.16, abs=1e-4)
 
 
 def test_missing_plate_column_fails(tmp_path):
@@ -170,8 +230,14 @@ def test_missing_plate_column_fails(tmp_path):
     assert "no column v(clk2)" in result.stderr
 
 
+def test_garbled_loop_file_fails(tmp_path):
+    (tmp_path / "reg_loop.txt").write_text(LOOP_HEADER + "\n0 5.04 1.26 0 0 0 0\n1e-9 5.04 1.26 0 0\n")
+    result = posts.run("reg_loop.py", tmp_path, VDD)
+    assert result.returncode != 0
+
+
 def test_run_that_stops_before_t1_fails(tmp_path):
-    waves = {name: values[:7000] for name, values in loop_waves().items()}
+    waves = {name: values[:12000] for name, values in loop_waves().items()}
     result = loop(tmp_path, waves)
     assert result.returncode != 0
     assert "T1" in result.stderr
