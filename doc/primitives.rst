@@ -136,3 +136,55 @@ keep 600 nm from all others, so the cell grows in width with its device
 count and every net's track runs the length of its devices. ``pump_osc`` and
 ``pump_clk`` are drawn this way, and ``prim_rows`` (an inverter, a NAND2 and
 a MOS capacitor, 433 um2) holds the generator to drc, lvs and pex alone.
+
+Finger rows
+-----------
+
+``posboost.primitives.fingers.finger_row`` draws matched devices as the
+fingers of one diffusion, for analog stages whose inner nodes must stay small.
+The devices are device-list entries of one model, one finger width and one
+length. Each device brings its own fingers, side by side in list order, and is
+flipped where needed so that neighbouring fingers share their source or drain
+strip. Dummy fingers are ordinary entries, for example a finger with its drain
+and source on the shared net and its gate on the rail. A list whose neighbours
+have no net to share is refused, and so are mixed models, finger widths,
+lengths or bodies and any size outside the table.
+
+Every net of the row has one metal2 bus above or below the diffusion, and that
+bus is the port where the caller connects. A bus is only as long as its vias
+need and never reaches past the ends of the diffusion. Strips rise to their
+buses in metal1. Gates come out in poly to contacted straps above and below
+the diffusion, and each strap is tapped once by a metal1 riser. Gate nets are
+given the sides that make the straps fewest and shortest, so two gate nets
+take one side each, and a third net, such as the dummies' gate, is split into
+straps between those of the others and joined again on its bus. A pFET row
+sits in an n-well ring, which is tied to the bus of its net when the row has
+one. Implants and the native device's LVTN and native markers are drawn as
+``mos`` draws them, under one thick-oxide marker.
+
+``prim_fingers`` (11.0 x 13.9 um, 153 um2) holds two rows in a p-tap ring. The
+lower row is an ``nfet_03v3_nvt`` pair at W = 2 um and L = 0.9 um a finger,
+drawn as dummy, A, B, B, A, dummy about the shared tail, with the dummies
+shorted to XA and their gates on VSS. The upper row holds two diode-connected
+``pfet_g5v0d10v5`` loads of 0.42/1 between dummies on VDD, in an n-well on
+VDD. XA and XB join the two rows on metal3.
+
+.. list-table:: Extracted wiring capacitance of the inner nets of ``prim_fingers``
+   :header-rows: 1
+   :widths: 30 30
+
+   * - net
+     - fF
+   * - XA
+     - 4.3
+   * - XB
+     - 2.3
+   * - TAIL
+     - 1.4
+
+The figures are the sums of the ``Cw`` elements on each net in the netlist
+that ``signoff run signoff/posboost.toml --only pex`` writes. The junction
+capacitance is not among them, because the extracted devices carry it in
+their drain and source areas. XA holds the two outer drain strips of A and
+both dummies of the pair, where XB holds only the strip between the B fingers,
+so XA has about twice the wiring capacitance of XB.
