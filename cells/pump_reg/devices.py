@@ -1,7 +1,7 @@
 """pump_reg: the divider from VPP and the hysteretic comparator against VREF; PUMP_ON is high while VPP is low.
 
-doc/pump_reg.rst gives the sizing; the divider's four legs are drawn by cells/pump_reg/layout.py and the
-comparator by posboost.primitives.rows.
+doc/pump_reg.rst gives the sizing. cells/pump_reg/layout.py draws the divider's legs and capacitors, the
+comparator's matched stages as finger rows and its gate as a rows block.
 """
 
 from posboost.devices import NFET, NVT, PFET, inverter
@@ -19,25 +19,33 @@ DIVIDER = [(f"MD{index}", PFET, *LEG, lower, lower, upper, upper)
 CAPACITORS = [(f"CD{index}", MIM_SIDE, MIM_SIDE, upper, lower)
               for index, (upper, lower) in enumerate(zip(NODES, NODES[1:]), 1)]
 
-# comparator: two tail sources with their gates on VREF, an nfet_03v3_nvt pair, and on each side three
-# diode-connected loads and four cross-coupled ones; the cross-coupled pair is 4/3 of the diodes, which
-# sets the hysteresis
+# comparator: three tail sources with their gates on VREF, an nfet_03v3_nvt pair of four fingers a side
+# about the shared source (A A B B B B A A between dummies), and on each side one diode-connected and one
+# cross-coupled pFET load of equal size, so that the pair alone sets the gain and the hysteresis stays small
 TAIL = (0.42, 4, 1)
-PAIR = (8, 0.9, 2)
+PAIR = (2, 0.9, 1)
 LOAD = (0.42, 1, 1)
-DIODES, CROSSED, MIRROR = 3, 4, 2
 
-COMPARATOR = [(f"MT{index}", NFET, *TAIL, "CS", "VREF", "VSS") for index in range(1, 3)]
-COMPARATOR += [("MI1", NVT, *PAIR, "XA", "TAP", "CS"), ("MI2", NVT, *PAIR, "XB", "VREF", "CS")]
-for side, own, other in (("A", "XA", "XB"), ("B", "XB", "XA")):
-    COMPARATOR += [(f"ML{side}{index}", PFET, *LOAD, own, own, "VDD") for index in range(1, DIODES + 1)]
-    COMPARATOR += [(f"MX{side}{index}", PFET, *LOAD, own, other, "VDD") for index in range(1, CROSSED + 1)]
+COMPARATOR = [("MTD1", NFET, *TAIL, "VSS", "VSS", "VSS")]
+COMPARATOR += [(f"MT{index}", NFET, *TAIL, "CS", "VREF", "VSS") for index in range(1, 4)]
+# three tails leave CS at the right end, so the right dummy sits on CS, held off by VSS
+COMPARATOR += [("MTD2", NFET, *TAIL, "CS", "VSS", "CS")]
 
-# output stage: XA's mirror pulls CMP up, XB's mirror through an nFET mirror pulls it down; CMP is high
-# while the tap is above the trip
-COMPARATOR += [(f"MOA{index}", PFET, *LOAD, "CMP", "XA", "VDD") for index in range(1, MIRROR + 1)]
-COMPARATOR += [(f"MOB{index}", PFET, *LOAD, "XM", "XB", "VDD") for index in range(1, MIRROR + 1)]
-COMPARATOR += [("MSM", NFET, 0.42, 1, 1, "XM", "XM", "VSS"), ("MSO", NFET, 0.42, 1, 1, "CMP", "XM", "VSS")]
+COMPARATOR += [("MID1", NVT, *PAIR, "CS", "VSS", "CS")]
+for name, drain, gate in (("MI1A", "XA", "TAP"), ("MI1B", "XA", "TAP"), ("MI2A", "XB", "VREF"), ("MI2B", "XB", "VREF"),
+                          ("MI2C", "XB", "VREF"), ("MI2D", "XB", "VREF"), ("MI1C", "XA", "TAP"), ("MI1D", "XA", "TAP")):
+    COMPARATOR += [(name, NVT, *PAIR, drain, gate, "CS")]
+COMPARATOR += [("MID2", NVT, *PAIR, "CS", "VSS", "CS")]
+
+# loads, with the output pFETs from XA in the same row: CMP is high while the tap is above the trip
+COMPARATOR += [("MLD1", PFET, *LOAD, "VDD", "VDD", "VDD"),
+               ("MOA1", PFET, *LOAD, "CMP", "XA", "VDD"), ("MOA2", PFET, *LOAD, "CMP", "XA", "VDD"),
+               ("MLA", PFET, *LOAD, "XA", "XA", "VDD"), ("MXA", PFET, *LOAD, "XA", "XB", "VDD"),
+               ("MXB", PFET, *LOAD, "XB", "XA", "VDD"), ("MLB", PFET, *LOAD, "XB", "XB", "VDD"),
+               ("MLD2", PFET, *LOAD, "VDD", "VDD", "VDD")]
+
+# CMP's pull-down, a long nFET on VREF that draws current only while CMP is high
+COMPARATOR += [("MS", NFET, 0.42, 10, 1, "CMP", "VREF", "VSS")]
 
 # PUMP_ON = EN and not CMP
 COMPARATOR += inverter("U", "UP", "CMP", n=((0.42, 1),), p=((1, 1),))
