@@ -5,7 +5,7 @@ import pytest
 
 from posboost.build import load as load_layout
 from posboost.devices import load
-from posboost.primitives.fingers import SHORTEST_BUS, finger_row, fingers, gate_sides
+from posboost.primitives.fingers import JUMPER, SHORTEST_BUS, finger_row, fingers, gate_sides, jumper
 from posboost.schematic import text
 from posboost.tech import LAYERS
 
@@ -111,6 +111,20 @@ def test_bad_rows_are_refused(layout, devices, message):
 def test_bus_side_of_a_gate_net_is_refused(layout):
     with pytest.raises(ValueError, match="INP is not a strip net of its own"):
         finger_row(layout, "bad", PAIR, above=("INP",))
+
+
+def test_jumper_lands_on_both_buses(layout):
+    cell = layout.create_cell("jumper")
+    lower, upper = db.Box(0, 0, 2000, 320), db.Box(1000, 5000, 4000, 5320)
+    assert jumper(cell, lower, upper) == db.Box(1500 - JUMPER // 2, 160 - JUMPER // 2, 1500 + JUMPER // 2, 5160 + JUMPER // 2)
+    assert sorted(via.center().y for via in shapes(cell, "via2")) == [160, 5160]
+
+    # an x of the caller's must keep the via2 enclosure on both buses
+    jumper(cell, lower, upper, 1000 + SHORTEST_BUS // 2)
+    with pytest.raises(ValueError, match="does not land on both buses"):
+        jumper(cell, lower, upper, 1100)
+    with pytest.raises(ValueError, match="overlap too little"):
+        jumper(cell, lower, db.Box(1900, 5000, 4000, 5320))
 
 
 def test_gallery_buses_lie_inside_the_rows(layout):

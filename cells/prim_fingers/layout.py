@@ -3,28 +3,14 @@ import pathlib
 import klayout.db as db
 
 from posboost.devices import load
-from posboost.primitives.fingers import finger_row, tie
+from posboost.primitives.fingers import finger_row, jumper, tie
 from posboost.primitives.place import body, cover, place, snap_out
 from posboost.primitives.rings import ptap_ring
-from posboost.primitives.route import pin, rect
-from posboost.tech import GRID, RULES
+from posboost.primitives.route import pin
+from posboost.tech import RULES
 
 ROW_GAP = 1000            # pair's body to the loads' n-well ring
 GUARD_MARGIN = 800
-VIA2 = RULES["via2.1a"]
-JUMPER = VIA2 + 2 * RULES["met3.4"]
-
-
-def jumper(top, lower, upper):
-    """Metal3 from one metal2 bus up to another, at the middle of their common span."""
-    left, right = max(lower.left, upper.left), min(lower.right, upper.right)
-    if right - left < VIA2 + 2 * RULES["via2.5"]:
-        raise ValueError(f"buses {lower} and {upper} overlap too little for a via2")
-    x = (left + right) // 2 // GRID * GRID
-    for y in (lower.center().y, upper.center().y):
-        rect(top, "via2", db.Box(x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2))
-    half = JUMPER // 2
-    return rect(top, "met3", db.Box(x - half, lower.center().y - half, x + half, upper.center().y + half))
 
 
 def rows(layout):

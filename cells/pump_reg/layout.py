@@ -3,12 +3,13 @@ import pathlib
 import klayout.db as db
 
 from posboost.devices import load
+from posboost.primitives.fingers import JUMPER, SHORTEST_BUS, VIA2, finger_row, jumper
 from posboost.primitives.mim import cap_mim_m3_1
 from posboost.primitives.mos import mos
 from posboost.primitives.place import body, cover, guard, place, riser_point, well
 from posboost.primitives.rings import RING_WIDTH
-from posboost.primitives.route import check_pitch, label, layer, minimum_stack, pin, rect, riser, square, stack
-from posboost.primitives.rows import block
+from posboost.primitives.route import check_pitch, label, minimum_stack, pin, rect, riser, square, stack
+from posboost.primitives.rows import tracked
 from posboost.tech import GRID, RULES, snap_up
 
 WELL_MARGIN = 400         # leg body to its n-well ring
@@ -23,28 +24,28 @@ STRAP = 1000              # metal4 from a top plate down to its track
 RISER_PITCH = 600
 RISER = 300               # metal2 width of risers and plate drops
 GUARD_MARGIN = 800
-BLOCK_SPACE = 1500        # the TAP jog to the comparator's ring
+BLOCK_SPACE = 1500        # divider to the comparator's VSS drop
 RING_TAP = RING_WIDTH // 2
-CMP_PORTS = "VDD VSS TAP VREF EN PUMP_ON"
 
-# divider tracks, bottom to top; VSS lies below TAP as in the comparator, so the two joins never cross
+# comparator rows and gate
+TAIL_ROW = ("MTD1", "MT1", "MT2", "MT3", "MTD2")
+PAIR_ROW = ("MID1", "MI1A", "MI1B", "MI2A", "MI2B", "MI2C", "MI2D", "MI1C", "MI1D", "MID2")
+LOAD_ROW = ("MLD1", "MOA1", "MOA2", "MLA", "MXA", "MXB", "MLB", "MLD2")
+# the pull-down first puts CMP's and VREF's tracks at the block's left end, nearest the rows
+LOGIC = ("MS", "MNU", "MPU", "MNA", "MNB", "MPA", "MPB", "MNO", "MPO")
+LOGIC_PORTS = "VDD VSS VREF EN PUMP_ON"
+
+ROW_GAP = 400             # between the rows' bodies
+LANE = 800                # pitch of the vertical wires between the rows and the gate
+LINK = 300                # metal2 from the tail's CS bus to the pair's
+SIDE = 600                # the VSS drop left of the rows
+
+# divider tracks, bottom to top
 TRACKS = ["VSS", "TAP", "N3", "N2", "VPP"]
 
 
 def grid(value):
     return value // GRID * GRID
-
-
-def pins(cell):
-    """The metal3 pins of cell by net."""
-    texts = [shape.text for shape in cell.shapes(layer(cell, "met3.label")).each() if shape.is_text()]
-    found = {}
-    for shape in cell.shapes(layer(cell, "met3.pin")).each():
-        box = shape.box
-        for text in texts:
-            if box.contains(db.Point(text.x, text.y)):
-                found[text.string] = box
-    return found
 
 
 def drop(top, x, y_from, y_to):
@@ -59,14 +60,138 @@ def drop(top, x, y_from, y_to):
     rect(top, "met2", db.Box(x - half, grid(low), x + half, snap_up(high)))
 
 
+def placed(cell, drawn, orientation, x, y):
+    """Insert drawn turned by orientation, with its body's lower left corner at (x, y)."""
+    box = body(drawn.cell, db.Trans(orientation, 0, 0))
+    trans = db.Trans(orientation, x - box.left, y - box.bottom)
+    cell.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
+    return trans
+
+
+def lengthen(cell, bus, x):
+    """Metal2 along bus out to x, so that a via2 at x lands on it."""
+    reach = SHORTEST_BUS // 2
+    return rect(cell, "met2", db.Box(min(bus.left, x - reach), bus.bottom, max(bus.right, x + reach), bus.top))
+
+
+def via2(cell, x, y):
+    """A via2 and its metal3 landing at (x, y)."""
+    rect(cell, "via2", db.Box(x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2))
+    return rect(cell, "met3", db.Box(x - JUMPER // 2, y - JUMPER // 2, x + JUMPER // 2, y + JUMPER // 2))
+
+
+def wire(cell, layer, start, end, width=JUMPER):
+    """A straight metal run between two points on one x or one y."""
+    half = width // 2
+    box = db.Box(min(start[0], end[0]) - half, min(start[1], end[1]) - half,
+                 max(start[0], end[0]) + half, max(start[1], end[1]) + half)
+    return rect(cell, layer, box)
+
+
+def middle(box):
+    return box.center().x // GRID * GRID, box.center().y
+
+
+def comparator(layout, devices):
+    """Draw the comparator as the cell pump_reg_cmp; returns it and its metal3 ends by net."""
+    named = {device.name: device for device in devices}
+    if sorted(TAIL_ROW + PAIR_ROW + LOAD_ROW + LOGIC) != sorted(named):
+        raise ValueError("pump_reg: the comparator's rows and gate must draw each of its devices once")
+
+    tail = finger_row(layout, "pump_reg_tail", [named[name] for name in TAIL_ROW], above=("CS",))
+    pair = finger_row(layout, "pump_reg_pair", [named[name] for name in PAIR_ROW], above=("XA", "XB"), below=("CS",))
+    load = finger_row(layout, "pump_reg_load", [named[name] for name in LOAD_ROW], below=("CMP",))
+    logic, tracks = tracked(layout, "pump_reg_logic", LOGIC_PORTS, [named[name] for name in LOGIC], pins=False)
+    cell = layout.create_cell("pump_reg_cmp")
+
+    # tail below the pair and loads above it, left ends aligned; the loads are turned so that CMP ends right
+    pair_trans = db.Trans()
+    cell.insert(db.CellInstArray(pair.cell.cell_index(), pair_trans))
+    pair_box = body(pair.cell)
+    tail_trans = placed(cell, tail, db.Trans.R0, pair_box.left, pair_box.bottom - ROW_GAP - body(tail.cell).height())
+    load_trans = placed(cell, load, db.Trans.M90, pair_box.left, pair_box.top + ROW_GAP)
+    rows_right = max(pair_box.right, body(load.cell, load_trans).right)
+
+    def bus(row, trans, net):
+        return row.port(net, trans)[1]
+
+    # CS in metal2 across the gap between the tail and the pair
+    low, high = bus(tail, tail_trans, "CS"), bus(pair, pair_trans, "CS")
+    x = snap_up((max(low.left, high.left) + min(low.right, high.right)) // 2)
+    rect(cell, "met2", db.Box(x - LINK // 2, low.bottom, x + LINK // 2, high.top))
+
+    # pair to loads
+    jumper(cell, bus(pair, pair_trans, "XA"), bus(load, load_trans, "XA"))
+    jumper(cell, bus(pair, pair_trans, "XB"), bus(load, load_trans, "XB"))
+
+    # two lanes right of the rows, the gate beyond them with its CMP track level with the loads' CMP bus;
+    # VSS ends below CMP's via2 and VDD starts above it, so the three share the first lane
+    vss_x = snap_up(rows_right + LANE)
+    cmp_x = vss_x
+    vref_x = vss_x + LANE
+    logic_box = body(logic)
+    cmp_y = bus(load, load_trans, "CMP").center().y
+    logic_trans = db.Trans(vref_x + LANE - logic_box.left, cmp_y - tracks["CMP"].center().y)
+    cell.insert(db.CellInstArray(logic.cell_index(), logic_trans))
+    tracks = {net: box.transformed(logic_trans) for net, box in tracks.items()}
+    if logic_box.transformed(logic_trans).bottom < body(tail.cell, tail_trans).top + ROW_GAP:
+        raise ValueError("pump_reg: the gate block overlaps the tail row")
+
+    def track(net, x):
+        """Metal3 from the gate's track of net back to x."""
+        box = tracks[net]
+        return rect(cell, "met3", db.Box(x - JUMPER // 2, box.bottom, box.left, box.top))
+
+    # CMP: the loads' bus in metal2 out to the lane, then metal3 to the gate's track
+    lengthen(cell, bus(load, load_trans, "CMP"), cmp_x)
+    via2(cell, cmp_x, cmp_y)
+    cmp_wire = track("CMP", cmp_x)
+
+    # VREF: the pair's bus out to its lane, the tail's jumper onto it, and metal2 up to the gate
+    vref = bus(pair, pair_trans, "VREF")
+    tail_vref = bus(tail, tail_trans, "VREF")
+    vref = lengthen(cell, vref, vref_x)
+    vref = lengthen(cell, vref, middle(tail_vref)[0])
+    jumper(cell, tail_vref, vref, middle(tail_vref)[0])
+    vref_y = tracks["VREF"].center().y
+    wire(cell, "met2", (vref_x, vref.center().y), (vref_x, vref_y), SHORTEST_BUS)
+    via2(cell, vref_x, vref_y)
+    track("VREF", vref_x)
+
+    # VSS: one metal3 drop through the tail's bus, the pair's dummy gates and the gate's track
+    tail_vss = lengthen(cell, bus(tail, tail_trans, "VSS"), vss_x)
+    pair_vss = lengthen(cell, bus(pair, pair_trans, "VSS"), vss_x)
+    for box in (tail_vss, pair_vss):
+        via2(cell, vss_x, box.center().y)
+    wire(cell, "met3", (vss_x, tail_vss.center().y), (vss_x, tracks["VSS"].center().y))
+    track("VSS", vss_x)
+
+    # VDD: the loads' bus out to the lane, then metal3 up to the gate's track
+    vdd = lengthen(cell, bus(load, load_trans, "VDD"), vss_x)
+    via2(cell, vss_x, vdd.center().y)
+    wire(cell, "met3", (vss_x, vdd.center().y), (vss_x, tracks["VDD"].center().y))
+    track("VDD", vss_x)
+
+    # the tail's VSS bus out to the left, for the divider's VSS track
+    left = min(body(tail.cell, tail_trans).left, body(load.cell, load_trans).left) - SIDE
+    tail_vss = lengthen(cell, tail_vss, left)
+    vss_end = via2(cell, left, tail_vss.center().y)
+
+    # TAP: a via2 on the middle of the pair's gate bus
+    tap = bus(pair, pair_trans, "TAP")
+    tap_end = via2(cell, *middle(tap))
+
+    ends = {"TAP": tap_end, "VSS": vss_end, "CMP": cmp_wire}
+    for net in ("VREF", "VDD", "EN", "PUMP_ON"):
+        ends[net] = tracks[net]
+    return cell, ends
+
+
 def build(layout):
-    ports, devices, labels, capacitors = load(pathlib.Path(__file__).parent)
+    ports, devices, _, capacitors = load(pathlib.Path(__file__).parent)
     top = layout.create_cell("pump_reg")
     legs = [device for device in devices if device.well]
-    logic = [device for device in devices if not device.well]
-
-    # comparator and logic in rows of their own
-    comparator = block(layout, "pump_reg_cmp", CMP_PORTS, logic, [name for name in labels if name != "TAP"])
+    stage, ends = comparator(layout, [device for device in devices if not device.well])
 
     # one drawn leg and one drawn capacitor, so that the four legs are alike
     if len({(device.device, device.w, device.l, device.nf) for device in legs}) != 1:
@@ -129,27 +254,19 @@ def build(layout):
     for x, net in straps:
         reach[net] += [x - STRAP // 2, x + STRAP // 2]
 
-    # comparator to the right, its VSS track level with the divider's
+    # comparator to the right, the pair's TAP bus level with the divider's TAP track
     divider_right = top.bbox().right
-    jog = snap_up(divider_right + 1000)
-    reach["TAP"].append(jog)
-    cmp_pins = pins(comparator)
-    cmp_left = body(comparator).left
-    x = snap_up(jog + TRACK // 2 + BLOCK_SPACE) - cmp_left
-    y = track_y["VSS"] - cmp_pins["VSS"].center().y
+    x = snap_up(divider_right + BLOCK_SPACE) - ends["VSS"].left
+    y = track_y["TAP"] - ends["TAP"].center().y
     cmp_trans = db.Trans(x, y)
-    top.insert(db.CellInstArray(comparator.cell_index(), cmp_trans))
-    cmp_pins = {net: box.transformed(cmp_trans) for net, box in cmp_pins.items()}
-    reach["VSS"].append(cmp_pins["VSS"].left + TRACK_END)
+    top.insert(db.CellInstArray(stage.cell_index(), cmp_trans))
+    ends = {net: box.transformed(cmp_trans) for net, box in ends.items()}
+    reach["TAP"].append(ends["TAP"].center().x - TRACK_END + ends["TAP"].width() // 2)
 
-    # TAP up to the comparator's TAP track on metal4
-    tap = cmp_pins["TAP"]
-    low, high = sorted((track_y["TAP"], tap.center().y))
-    stack(top, "met3", "met4", square(jog, track_y["TAP"], TRACK))
-    rect(top, "met4", db.Box(jog - half, low - half, jog + half, high + half))
-    target = grid(tap.center().x)
-    rect(top, "met4", db.Box(jog - half, tap.center().y - half, target + half, tap.center().y + half))
-    stack(top, "met3", "met4", square(target, tap.center().y, tap.height()))
+    # VSS down from the divider's track to the tail's bus
+    vss = ends["VSS"]
+    reach["VSS"].append(vss.right - TRACK_END)
+    rect(top, "met3", db.Box(vss.left, vss.bottom, vss.right, track_y["VSS"]))
 
     tracks = {}
     for net, xs in reach.items():
@@ -169,8 +286,9 @@ def build(layout):
         pin(top, "met3", db.Box(box.left, box.bottom, box.left + 1000, box.top), net)
     for net in ports:
         if net not in ("VPP", "VSS"):
-            pin(top, "met3", cmp_pins[net], net)
+            pin(top, "met3", ends[net], net)
     label(top, "met3", db.Point(tracks["TAP"].left + 500, track_y["TAP"]), "TAP")
+    label(top, "met3", rect(top, "met3", ends["CMP"]).center(), "CMP")
 
     cover(top, "hvi", top.bbox().enlarged(180, 180))
     return top

@@ -27,6 +27,8 @@ RISER = RULES["mcon.1"] + 2 * RULES["met1.4"]
 LANDING_WIDTH = RULES["via.1a"] + 2 * RULES["via.4a"]
 LANDING_HEIGHT = RULES["via.1a"] + 2 * RULES["via.5a"]
 SHORTEST_BUS = RULES["via2.1a"] + 2 * RULES["via2.5"]
+VIA2 = RULES["via2.1a"]
+JUMPER = VIA2 + 2 * RULES["met3.4"]
 GATE_LI = 40              # li beyond a gate contact, along y
 WELL_MARGIN = 400
 MAX_GATE_NETS = 10
@@ -144,6 +146,22 @@ def tie(cell, bus, ring):
     half = RULES["via.1a"] // 2
     rect(cell, "via", db.Box(x - half, y - half, x + half, y + half))
     return rect(cell, "met2", db.Box(x - half - RULES["met2.5"], bus.bottom, bus.left, bus.top))
+
+
+def jumper(cell, lower, upper, x=None):
+    """Metal3 from one metal2 bus up to another, at x or else at the middle of their common span."""
+    left, right = max(lower.left, upper.left), min(lower.right, upper.right)
+    if x is None:
+        if right - left < SHORTEST_BUS:
+            raise ValueError(f"buses {lower} and {upper} overlap too little for a via2")
+        x = snap_down((left + right) // 2)
+    elif not left + SHORTEST_BUS // 2 <= x <= right - SHORTEST_BUS // 2:
+        raise ValueError(f"a via2 at x = {x} does not land on both buses {lower} and {upper}")
+    for y in (lower.center().y, upper.center().y):
+        rect(cell, "via2", db.Box(x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2))
+    half = JUMPER // 2
+    low, high = sorted((lower.center().y, upper.center().y))
+    return rect(cell, "met3", db.Box(x - half, low - half, x + half, high + half))
 
 
 def finger_row(layout, name, devices, above=(), below=()):
