@@ -51,8 +51,12 @@ def load(script, filename, columns):
     if not np.isfinite(data).all():
         row = np.flatnonzero(~np.isfinite(data).all(axis=1))[0]
         sys.exit(f"{script}: {path} line {row + 2} holds a value that is not finite")
-    waves = {name: data[:, header.index(name)] for name in columns}
-    if not (np.diff(waves["time"]) > 0).all():
-        row = np.flatnonzero(np.diff(waves["time"]) <= 0)[0]
-        sys.exit(f"{script}: {path} time does not increase at line {row + 3}")
+    step = np.diff(data[:, header.index("time")])
+    if (step < 0).any():
+        row = np.flatnonzero(step < 0)[0]
+        sys.exit(f"{script}: {path} time goes back at line {row + 3}")
+
+    # wrdata prints time to nine digits, so steps under a picosecond late in a run repeat a time; keep the first
+    keep = np.concatenate([[True], step > 0])
+    waves = {name: data[keep, header.index(name)] for name in columns}
     return waves, vdd

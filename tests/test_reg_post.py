@@ -92,6 +92,22 @@ def test_garbled_trip_file_fails(tmp_path):
     assert result.returncode != 0
 
 
+
+def test_repeated_time_is_read_once(tmp_path):
+    waves = ramp_waves()
+    waves = {name: np.insert(values, 1000, values[1000]) for name, values in waves.items()}
+    found = posts.figures(trip(tmp_path, waves), TRIP_FIGURES)
+    assert found["trip_high_v"] == pytest.approx(5.12, abs=1e-3)
+
+
+def test_time_that_goes_back_fails(tmp_path):
+    waves = ramp_waves()
+    waves["time"] = waves["time"].copy()
+    waves["time"][1000] = waves["time"][998]
+    result = trip(tmp_path, waves)
+    assert result.returncode != 0
+    assert "goes back" in result.stderr
+
 BURST = (1, 3.0, 1.29, 1.265)
 
 
