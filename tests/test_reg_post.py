@@ -4,9 +4,11 @@ import pytest
 import posts
 
 VDD = 3.0
-TRIP_HEADER = "time v(vpp) v(pump_on) v(xdut.tap)"
-TRIP_FIGURES = ["hysteresis_v", "pump_on_edges", "tap_high_v", "tap_low_v", "trip_high_v", "trip_low_v"]
-FAILED_TRIP = ["hysteresis_v", "pump_on_edges", "trip_high_v", "trip_low_v"]
+TRIP_HEADER = "time v(vpp) v(pump_on) v(xdut.tap) v(xdut.cmp) v(xdut.xa)"
+TRIP_FIGURES = ["hysteresis_v", "pump_on_edges", "tap_high_v", "tap_low_v", "trip_high_v", "trip_low_v",
+                "cmp_delay_ns", "tap_slope_mv_ns", "xa_swing_mv"]
+FAILED_TRIP = ["hysteresis_v", "pump_on_edges", "trip_high_v", "trip_low_v", "cmp_delay_ns"]
+FAST = 177.0       # us, the fast ramp's start in benches/reg_trip.py
 LOOP_HEADER = "time v(vpp) v(xreg.tap) v(xreg.cmp) v(pump_on) v(clk1) v(clk2)"
 T1 = 13.0          # us, as in benches/reg_loop.py
 
@@ -20,18 +22,28 @@ def step(time, edges, width=1e-3):
     return level
 
 
-def ramp_waves(upper=5.12, lower=5.08, extra=(), start_low=False):
-    """VPP from 4.6 V up to 5.6 V at 26 us and back; PUMP_ON falls at upper and rises at lower (in V)."""
-    time = np.linspace(0, 53, 53001)
-    vpp = np.interp(time, [0, 26, 27, 53], [4.6, 5.6, 5.6, 4.6])
+def ramp_waves(upper=5.12, lower=5.08, extra=(), start_low=False, delay=20.0, fast_to=5.5):
+    """VPP from 4.6 V up to 5.6 V at 86 us and back by 173 us, PUMP_ON falling at upper and rising at lower
+    (in V); then VPP from 4.8 V at 177 us at 4 mV/ns up to fast_to, and CMP rising delay ns after the tap
+    passes upper / 4, while XA falls 1 mV/ns from 2 V."""
+    slow = np.linspace(0, 173, 17301)
+    fast = np.linspace(173.001, 177.4, 44000)
+    time = np.concatenate([slow, fast])
+    vpp = np.interp(time, [0, 86, 87, 173, 175, 177, FAST + (fast_to - 4.8) / 4, 177.4],
+                    [4.6, 5.6, 5.6, 4.6, 4.8, 4.8, fast_to, fast_to])
     edges = []
     if upper is not None:
-        edges.append(np.interp(upper, vpp[:26001], time[:26001]))
+        edges.append(np.interp(upper, vpp[:8601], time[:8601]))
     if lower is not None:
-        edges.append(np.interp(-lower, -vpp[27000:], time[27000:]))
+        edges.append(np.interp(-lower, -vpp[8700:17301], time[8700:17301]))
     edges += list(extra)
     pump_on = VDD * (1 - step(time, edges)) if not start_low else VDD * step(time, edges)
-    return {"time": time * 1e-6, "v(vpp)": vpp, "v(pump_on)": pump_on, "v(xdut.tap)": vpp / 4}
+    crossing = FAST + ((upper or 5.12) - 4.8) / 4
+    rise = [crossing + delay * 1e-3] if delay is not None and fast_to > (upper or 5.12) else []
+    cmp = VDD * step(time, rise)
+    xa = np.where(time < crossing, 2.0, 2.0 - (time - crossing) * 1e3 * 1e-3)
+    return {"time": time * 1e-6, "v(vpp)": vpp, "v(pump_on)": pump_on, "v(xdut.tap)": vpp / 4,
+            "v(xdut.cmp)": cmp, "v(xdut.xa)": xa}
 
 
 def trip(tmp_path, waves, header=TRIP_HEADER):
@@ -46,6 +58,38 @@ def test_trips(tmp_path):
     assert found["hysteresis_v"] == pytest.approx(0.04, abs=4e-4)
     assert found["tap_high_v"] == pytest.approx(1.28, abs=1e-4)
     assert found["pump_on_edges"] == 2
+    assert found["cmp_delay_ns"] == pytest.approx(20.0, abs=0.05)
+    assert found["tap_slope_mv_ns"] == pytest.approx(1.0, rel=1e-3)
+    assert found["xa_swing_mv"] == pytest.approx(20.0, abs=0.1)
+
+
+def test_edges_of_the_fast_ramp_are_not_chatter(tmp_path):
+    waves = ramp_waves()
+    time = waves["time"] * 1e6
+    waves["v(pump_on)"] = np.where(time > 177.2, 0.0, waves["v(pump_on)"])
+    found = posts.figures(trip(tmp_path, waves), TRIP_FIGURES)
+    assert found["pump_on_edges"] == 2
+
+
+def test_no_rise_of_cmp_prints_the_fast_window(tmp_path):
+    found = posts.figures(trip(tmp_path, ramp_waves(delay=None)), ["hysteresis_v", "pump_on_edges", "tap_high_v",
+                                                                   "tap_low_v", "trip_high_v", "trip_low_v",
+                                                                   "cmp_delay_ns"])
+    assert found["cmp_delay_ns"] == pytest.approx(400.0)
+
+
+def test_fast_ramp_that_stops_short_prints_the_fast_window(tmp_path):
+    found = posts.figures(trip(tmp_path, ramp_waves(fast_to=5.1)), ["hysteresis_v", "pump_on_edges", "tap_high_v",
+                                                                    "tap_low_v", "trip_high_v", "trip_low_v",
+                                                                    "cmp_delay_ns"])
+    assert found["cmp_delay_ns"] == pytest.approx(400.0)
+
+
+def test_run_without_the_fast_ramp_fails(tmp_path):
+    waves = {name: values[:17301] for name, values in ramp_waves().items()}
+    result = trip(tmp_path, waves)
+    assert result.returncode != 0
+    assert "fast ramp" in result.stderr
 
 
 @pytest.mark.parametrize("upper, lower", [(5.30, 5.02), (5.02, 4.98)])
@@ -64,7 +108,7 @@ def test_no_upper_trip_fails_every_row(tmp_path):
 
 
 def test_no_lower_trip(tmp_path):
-    found = posts.figures(trip(tmp_path, ramp_waves(5.12, None)), FAILED_TRIP)
+    found = posts.figures(trip(tmp_path, ramp_waves(5.12, None)), FAILED_TRIP + ["tap_slope_mv_ns", "xa_swing_mv"])
     assert found["trip_low_v"] == pytest.approx(4.6)
     assert found["hysteresis_v"] == pytest.approx(1.0)
 
@@ -76,18 +120,18 @@ def test_low_at_start_fails(tmp_path):
 
 
 def test_chatter_is_counted(tmp_path):
-    found = posts.figures(trip(tmp_path, ramp_waves(extra=(12.0, 12.5))), TRIP_FIGURES)
+    found = posts.figures(trip(tmp_path, ramp_waves(extra=(46.0, 46.5))), TRIP_FIGURES)
     assert found["pump_on_edges"] == 4
 
 
 def test_missing_tap_column_fails(tmp_path):
-    result = trip(tmp_path, ramp_waves(), header="time v(vpp) v(pump_on)")
+    result = trip(tmp_path, ramp_waves(), header="time v(vpp) v(pump_on) v(xdut.cmp) v(xdut.xa)")
     assert result.returncode != 0
     assert "no column v(xdut.tap)" in result.stderr
 
 
 def test_garbled_trip_file_fails(tmp_path):
-    (tmp_path / "reg_trip.txt").write_text(TRIP_HEADER + "\n0 4.6 3.0\n1e-6 4.7 3.0 1.17\n")
+    (tmp_path / "reg_trip.txt").write_text(TRIP_HEADER + "\n0 4.6 3.0 1.15 0 2\n1e-6 4.7 3.0 1.17 0\n")
     result = posts.run("reg_trip.py", tmp_path, VDD)
     assert result.returncode != 0
 
