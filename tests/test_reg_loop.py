@@ -1,0 +1,201 @@
+"""The regulator loop on extracted netlists against hand sums: the burst's ripple against its terms, and the
+comparator's delay against the input pair's current integrated on XA."""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+from posboost.analysis import devices, kit, ngspice
+from printed import figure, figures, simulate
+
+ROOT = Path(__file__).resolve().parents[1]
+LAYOUT = ROOT / "build" / "gds" / "pump_reg.gds"
+TRIP_RUN = ROOT / "build" / "signoff" / "posboost.sim.reg_trip" / "spec" / "reg_trip"
+
+# the ripple at the corner where the edges are typical of 3.6 V, and the delay at the typical corner
+RIPPLE_CORNER = "tt_3v6"
+DELAY_CORNER = "tt_3v0"
+RIPPLE = 0.25
+
+# measured over hand delay; 1.00 at commit 719a4a3, so half or twice the delay falls outside
+DELAY_RATIO = (0.7, 1.4)
+
+PAIR_W, PAIR_L = 2, 0.9          # one finger of the input pair, cells/pump_reg/devices.py
+FINGERS = 4                      # fingers on each side
+VREF = 1.275
+PROBE_FREQUENCY = 1e7
+
+LOOP_SAMPLE = ("reg_loop tt_3v6: bursts=4, edges_after_trip=5, loop_delay_ns=26.822, burst_pp_v={pp}, "
+               "vpp_peak_v=5.2024, vpp_at_crossing_v=5.0753, pp_edges={edges}, pp_start_delay_ns=86.768, "
+               "pp_start_droop_mv={droop}, pp_vpp_at_crossing_v={cross}, tap_trip_v=1.2678, tap_trip_low_v=1.2655\n")
+DOUBLER_SAMPLE = "doubler tt_3v6: step_per_edge_mv={step}, edge_dip_mv={dip}, freq_mhz=41.7\n"
+TRIP_SAMPLE = ("reg_trip tt_3v0: trip_high_v=5.051, trip_low_v=5.0475, tap_high_v=1.2627, tap_low_v=1.2619, "
+               "cmp_delay_ns={delay}, tap_slope_mv_ns={slope}, xa_swing_mv={swing}\n")
+
+
+def ripple_terms(loop_output, doubler_output):
+    """The burst's ripple and the terms of its hand sum, in V."""
+    loop = figures(loop_output, "reg_loop", RIPPLE_CORNER)
+    pump = figures(doubler_output, "doubler", RIPPLE_CORNER)
+    upper, lower = figure(loop, "tap_trip_v"), figure(loop, "tap_trip_low_v")
+    terms = {
+        "hysteresis": 4 * (upper - lower),
+        "lag": figure(loop, "pp_vpp_at_crossing_v") - 4 * upper,
+        "edges": figure(loop, "pp_edges") * figure(pump, "step_per_edge_mv") * 1e-3,
+        "droop": figure(loop, "pp_start_droop_mv") * 1e-3,
+        "dip": figure(pump, "edge_dip_mv") * 1e-3,
+    }
+    return figure(loop, "burst_pp_v"), terms
+
+
+def ripple_misses(loop_output, doubler_output):
+    measured, terms = ripple_terms(loop_output, doubler_output)
+    hand = sum(terms.values())
+    if abs(measured / hand - 1) > RIPPLE:
+        parts = ", ".join(f"{name} {value * 1e3:.1f}" for name, value in terms.items())
+        return [f"the burst's ripple {measured * 1e3:.1f} mV is not within {RIPPLE:.0%} of the hand sum "
+                f"{hand * 1e3:.1f} mV ({parts}, mV)"]
+    return []
+
+
+def pair_gm(corner, folder, v_gate, v_source, v_drain):
+    """Transconductance and current of one finger of the input pair at its bias, body on VSS."""
+    body = "\n".join([f"vg g 0 {v_gate}", f"vs s 0 {v_source}", f"vd d 0 {v_drain}",
+                      f"xf d g s 0 sky130_fd_pr__nfet_03v3_nvt w={PAIR_W:g} l={PAIR_L:g} nf=1 "
+                      f"{devices.diffusion(PAIR_W)}",
+                      ".save @m.xf.msky130_fd_pr__nfet_03v3_nvt[gm] i(vd)", ".op"])
+    plots = ngspice.run(ngspice.deck(f"input pair finger at {corner.name}", body, corner), folder, "finger")
+    gm = float(ngspice.vector(plots, "Operating Point", "@m.xf.msky130_fd_pr__nfet_03v3_nvt[gm]")[0])
+    return gm, -float(ngspice.vector(plots, "Operating Point", "i(vd)")[0])
+
+
+def comparator_point(corner, folder, cells, vpp):
+    """The extracted comparator's bias just under the upper trip, and the capacitance that XA presents."""
+    probed = cells.replace(".ends pump_reg", f"iprobe VSS xa dc 0 ac 1\n.ends pump_reg", 1)
+    if probed == cells:
+        raise ValueError("the extracted netlist holds no pump_reg")
+    (Path(folder) / "cells.spice").write_text(probed)
+    body = "\n".join([".include cells.spice", f"vdd vdd 0 {corner.vdd}", "vss vss 0 0", f"vref vref 0 {VREF}",
+                      f"ven en 0 {corner.vdd}", f"vvpp vpp 0 {vpp}",
+                      "xdut vdd vss vpp vref en pump_on pump_reg",
+                      ".save v(xdut.tap) v(xdut.cs) v(xdut.xa)", ".op",
+                      f".ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}"])
+    plots = ngspice.run(ngspice.deck(f"comparator at {corner.name}", body, corner), folder, "comparator")
+    bias = {node: float(ngspice.vector(plots, "Operating Point", f"v(xdut.{node})")[0]) for node in ("tap", "cs", "xa")}
+    admittance = 1 / ngspice.vector(plots, "AC Analysis", "v(xdut.xa)")[0]
+    return bias, admittance.imag / (2 * math.pi * PROBE_FREQUENCY)
+
+
+def delay_misses(trip_output, transconductance, capacitance):
+    """The comparator's delay against sqrt(2 C dV / (Gm s)), Gm the pair's transconductance into XA."""
+    found = figures(trip_output, "reg_trip", DELAY_CORNER)
+    measured = figure(found, "cmp_delay_ns") * 1e-9
+    slope = figure(found, "tap_slope_mv_ns") * 1e6
+    swing = figure(found, "xa_swing_mv") * 1e-3
+    if not (slope > 0 and swing > 0 and transconductance > 0 and capacitance > 0):
+        return [f"a term of the hand delay is not positive: slope {slope}, swing {swing}, "
+                f"Gm {transconductance}, C {capacitance}"]
+    hand = math.sqrt(2 * capacitance * swing / (transconductance * slope))
+    low, high = DELAY_RATIO
+    if not low <= measured / hand <= high:
+        return [f"the comparator's delay {measured * 1e9:.2f} ns is {measured / hand:.2f} times the hand "
+                f"{hand * 1e9:.2f} ns (C {capacitance * 1e15:.2f} fF, swing {swing * 1e3:.0f} mV, "
+                f"Gm {transconductance * 1e6:.2f} uS, slope {slope * 1e-6:.3f} mV/ns), not {low} to {high}"]
+    return []
+
+
+def corner_named(name):
+    return {entry.name: entry for entry in kit.corners()}[name]
+
+
+def test_burst_ripple_matches_its_terms():
+    loop = simulate("reg_loop", RIPPLE_CORNER, LAYOUT)
+    pump = simulate("doubler", RIPPLE_CORNER, LAYOUT)
+    wrong = ripple_misses(loop, pump)
+    assert not wrong, "\n".join(wrong) + "\n" + loop
+
+
+def test_comparator_delay_matches_hand(tmp_path):
+    output = simulate("reg_trip", DELAY_CORNER, LAYOUT)
+    found = figures(output, "reg_trip", DELAY_CORNER)
+    cells = (TRIP_RUN / DELAY_CORNER / "cells.spice").read_text()
+    corner = corner_named(DELAY_CORNER)
+    bias, capacitance = comparator_point(corner, tmp_path, cells, figure(found, "trip_high_v") - 0.002)
+    gm, _ = pair_gm(corner, tmp_path, bias["tap"], bias["cs"], bias["xa"])
+    wrong = delay_misses(output, FINGERS * gm / 2, capacitance)
+    assert not wrong, "\n".join(wrong) + "\n" + output
+
+
+def loop_sample(pp=0.16, edges=6, droop=13.136, cross=5.0753):
+    return LOOP_SAMPLE.format(pp=pp, edges=edges, droop=droop, cross=cross)
+
+
+def doubler_sample(step=22.2, dip=2.9):
+    return DOUBLER_SAMPLE.format(step=step, dip=dip)
+
+
+def test_ripple_sample_agrees():
+    assert ripple_misses(loop_sample(), doubler_sample()) == []
+
+
+@pytest.mark.parametrize("factor", [0.5, 2])
+def test_ripple_off_by_two_fails(factor):
+    assert ripple_misses(loop_sample(pp=0.16 * factor), doubler_sample())
+
+
+def test_ripple_with_step_and_dip_swapped_fails():
+    assert ripple_misses(loop_sample(), doubler_sample(step=2.9, dip=22.2))
+
+
+def test_ripple_missing_figure_fails():
+    with pytest.raises(ValueError, match="pp_start_droop_mv is missing"):
+        ripple_misses(loop_sample().replace("pp_start_droop_mv=13.136, ", ""), doubler_sample())
+
+
+def test_ripple_garbled_figure_fails():
+    with pytest.raises(ValueError, match="not a number"):
+        ripple_misses(loop_sample(edges="6x"), doubler_sample())
+
+
+# the figures of the run at commit 719a4a3: 26.2 ns at 0.843 mV/ns with XA falling 353 mV
+def trip_sample(delay=26.199, slope=0.8433, swing=352.68):
+    return TRIP_SAMPLE.format(delay=delay, slope=slope, swing=swing)
+
+
+# the pair's Gm and XA's capacitance at that point: two fingers' 9.39 uS, and 15.4 fF
+GM, C = 18.78e-6, 15.4e-15
+
+
+def test_delay_sample_agrees():
+    assert delay_misses(trip_sample(), GM, C) == []
+
+
+@pytest.mark.parametrize("factor", [0.5, 2])
+def test_delay_off_by_two_fails(factor):
+    assert delay_misses(trip_sample(delay=26.199 * factor), GM, C)
+
+
+def test_delay_with_slope_and_swing_swapped_fails():
+    assert delay_misses(trip_sample(slope=352.68, swing=0.8433), GM, C)
+
+
+def test_delay_missing_figure_fails():
+    with pytest.raises(ValueError, match="xa_swing_mv is missing"):
+        delay_misses(trip_sample().replace(", xa_swing_mv=352.68", ""), GM, C)
+
+
+def test_delay_garbled_figure_fails():
+    with pytest.raises(ValueError, match="not a number"):
+        delay_misses(trip_sample(slope="0.84.33"), GM, C)
+
+
+def test_delay_negative_term_fails():
+    assert delay_misses(trip_sample(swing=-352.68), GM, C)
+
+
+def test_missing_layout_fails(monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "LAYOUT", ROOT / "build" / "gds" / "nokit.gds")
+    with pytest.raises(pytest.fail.Exception, match="make gds"):
+        test_burst_ripple_matches_its_terms()
