@@ -83,46 +83,26 @@ The slowest corner is tt_3v6 at 34.0 s.
 Regulator
 ---------
 
-``reg_trip`` is one transient of 173 us of the extracted ``pump_reg`` alone,
-with a slow ramp of VPP. Its rows make ``signoff run`` run it at the six
-corners and over 40 mismatch samples at tt_3v0, 46 runs, and
-``tests/test_reg.py`` runs it once more at tt_3v0. ``reg_loop`` is one
-transient of 7.9 us of the extracted ``pump_reg``, ``pump_osc``, ``pump_clk``
-and two ``pump_doubler``, in which the oscillator runs only for the last
-400 ns, at the six corners.
+``reg_trip`` is one transient of 177.4 us of the extracted ``pump_reg`` alone:
+a slow ramp of VPP for the trips and a fast one for the comparator's delay.
+Its rows make ``signoff run`` run it at the six corners and over 40 mismatch
+samples at each of tt_3v0 and tt_3v6, 86 runs. ``tests/test_reg.py`` and
+``tests/test_reg_loop.py`` each run it once more at tt_3v0. ``reg_loop`` is
+one transient of 22 us of the extracted ``pump_reg``, ``pump_osc``,
+``pump_clk`` and two ``pump_doubler``, in which the oscillator runs through
+the four bursts of the last 9 us, at the six corners, and
+``tests/test_reg_loop.py`` runs it once more at tt_3v6 with ``doubler``.
 
-.. list-table:: CPU time per corner, in seconds
-   :header-rows: 1
-   :widths: 34 33 33
-
-   * - corner
-     - reg_trip
-     - reg_loop
-   * - tt_3v0
-     - 3.3
-     - 8.4
-   * - tt_3v6
-     - 3.5
-     - 6.2
-   * - ss_3v0
-     - 3.9
-     - 6.9
-   * - ss_3v6
-     - 4.3
-     - 7.1
-   * - ff_3v0
-     - 3.5
-     - 8.3
-   * - ff_3v6
-     - 3.5
-     - 6.3
-
-The times are the user time of ``signoff sim signoff/posboost.toml BENCH
---corner CORNER`` (with ``--samples 0`` for ``reg_trip``) under
-``/usr/bin/time``, one after another, at commit 914f9d2; both decks quit from
-their control blocks, so ngspice prints no run time. The whole of
-``reg_trip`` with its 40 samples took 116 s of user time and ``reg_loop``
-33 s, together about 2.5 CPU-minutes.
+``signoff sim signoff/posboost.toml reg_trip`` at commit 0f97f5c took 188 s of
+user time for its 86 runs, and ``signoff sim signoff/posboost.toml reg_loop``
+at commit 719a4a3 took 186 s for its six corners, both under
+``/usr/bin/time`` with the runs side by side. ``reg_loop`` on the rows-block
+comparator at commit 9968581 took 230 s, because its bursts overshot for
+longer. Before the samples at tt_3v6 and the four bursts, the two benches took
+116 s and 33 s. Both decks quit from their control blocks, so ngspice prints
+no run time, and the time of each corner was not taken apart. Together they
+now take about 6.2 CPU-minutes in ``signoff run``, and the extra runs in
+pytest about 1 more.
 
 Word-line drivers
 -----------------

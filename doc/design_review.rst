@@ -40,10 +40,10 @@ part is named and stands in ``signoff/pending`` until it lands.
        (``pump_osc_stop_edges``, ``pump_osc_runts``). The ``doubler`` bench
        prints the step and charge per edge, which ``tests/test_doubler.py``
        holds against the refined hand figures. ``reg_loop`` measures the
-       loop: 70.6 ns at ff_3v6 and 14 to 22 edges after the crossing, so
-       ``pump_reg_loop_delay`` and ``pump_reg_loop_edges`` stand pending
-       (R23). ``vpp_ripple`` at ff_3v6 and the loop-delay figure of
-       ``pump_load`` (not built yet).
+       loop over four bursts: 19.8 ns at ff_3v6 and 4 to 13 edges after the
+       crossing, so ``pump_reg_loop_delay`` and ``pump_reg_loop_edges``
+       stand pending with three attempts (R23). ``vpp_ripple`` at ff_3v6 and
+       the loop-delay figure of ``pump_load`` (not built yet).
    * - R4
      - A non-overlap gap drains VPP into the flying nodes
      - ``pump_clk`` drives the two plates of a doubler from matched chains
@@ -267,7 +267,8 @@ The first doubler's bench raised two more findings, R16 and R17.
 Regulation
 ----------
 
-The first regulator's benches raised one more finding, R23.
+The first regulator's benches raised one more finding, R23, and the reading of the
+regulator loop's work item four more, R25 to R28.
 
 .. list-table::
    :header-rows: 1
@@ -280,20 +281,47 @@ The first regulator's benches raised one more finding, R23.
    * - R23
      - The comparator cannot be both under 5 uA and under 5 ns. Just past
        its trip the input pair turns only tens of nA, and each inner node
-       holds about 70 fF with its wiring, so the extracted loop takes 70.6 ns
-       at ff_3v6 and 90 to 197 ns elsewhere, and 14 to 22 edges follow the
-       crossing where the budget counts one. At 3.6 V VPP then overshoots
-       to 5.38 to 5.48 V, past the window (``reg_loop``, commit 914f9d2). A
-       second tail of about 30 uA while UP is high cut the loop to 4 to
-       35 ns, but drew up to 48 uA and let the hysteresis collapse and five
-       of 40 samples chatter.
-     - ``pump_reg`` keeps the 5 uA comparator that the architecture gives,
-       and its loop rows stand pending with their figures. The lever for the
-       architecture is a decision at every plate edge while the pump runs,
-       when the oscillator already draws 310 to 728 uA: a clocked latch
-       behind a preamplifier, which sets the upper trip and resets the run
-       state at the next edge, while the present comparator, whose slowness
-       costs little once the pump has stopped, sets it below the lower trip.
-     - ``pump_reg_loop_edges`` and ``pump_reg_loop_delay``, pending;
-       ``vpp_load_max``, ``vpp_ripple`` and ``vpp_noise_max`` with
-       ``pump_load`` (not built yet).
+       of the rows-block comparator held about 70 fF with its wiring, so the
+       loop took 70.6 ns at ff_3v6 and 14 to 22 edges followed the crossing
+       where the budget counts one. At 3.6 V VPP overshot to 5.38 to
+       5.48 V (``reg_loop``, commit 914f9d2). A second tail of about 30 uA
+       while UP is high cut the loop to 4 to 35 ns, but drew up to 48 uA.
+     - The comparator is redrawn as finger rows beside the divider: a
+       common-centroid nvt pair, one diode and one cross-coupled load a
+       side, and an output stage that draws current only while CMP is high.
+       XA holds 15.4 fF, the decision path at most 4.76 uA, and the loop
+       takes 19.8 ns at ff_3v6, with 4 to 13 edges after the crossing. The
+       delay follows sqrt(2 C dV / (Gm s)), so 5 ns needs C dV / Gm 19 times
+       smaller within the same current. VPP's peak stays under 5.22 V. The
+       burst's peak-to-peak is 0.060 to 0.186 V, over 0.15 V at tt_3v6 and
+       ss_3v6. With one doubler pumping it fell to 0.112 to 0.118 V there,
+       so the lever left is a second doubler enabled only below the window
+       (``doc/pump_reg.rst``, ``doc/attempts/pump_reg_loop_1.rst`` to
+       ``_3.rst``).
+     - ``pump_reg_loop_peak``, met; ``pump_reg_loop_ripple``, pending;
+       ``pump_reg_loop_edges`` and ``pump_reg_loop_delay``, pending with
+       three attempts; ``tests/test_reg_loop.py``; ``vpp_load_max``,
+       ``vpp_ripple`` and ``vpp_noise_max`` with ``pump_load`` (not built
+       yet).
+   * - R25, R28
+     - The ripple budget left out the crossing edge's remainder and the
+       tap's lag, and one release of VPP put the crossing at an arbitrary
+       phase of the edges.
+     - ``reg_loop`` runs four bursts under a word line's charge every
+       100 ns and prints the worst of each figure. The trip and hysteresis
+       bounds take the lag at the crossing, 8.7 mV at ff_3v6.
+     - ``pump_reg_loop_peak`` and ``pump_reg_loop_ripple`` at every corner,
+       and the hand sum of the burst in ``tests/test_reg_loop.py``.
+   * - R26
+     - The hysteresis was sampled at tt_3v0 only, where it is smallest.
+     - ``reg_trip`` runs 40 samples at tt_3v6 as well. The rows-block
+       comparator reached 103.3 mV there (sample 9); the finger rows give
+       3.50 to 3.85 mV.
+     - ``pump_reg_hysteresis``, ``pump_reg_trip_low``,
+       ``pump_reg_trip_high`` and ``pump_reg_chatter`` at tt_3v0 and tt_3v6.
+   * - R27
+     - A clocked decision in ``reg_trip`` would need the oscillator through
+       every slow ramp.
+     - No clocked decision was built; ``reg_trip`` runs ``pump_reg`` alone,
+       and only ``reg_loop`` runs the extracted oscillator.
+     - ``doc/budget.rst``

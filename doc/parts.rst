@@ -92,22 +92,28 @@ crossing edge. Otherwise the ripple budget counts three edges
 ``pump_clk`` take up to 1.6 ns at ff_3v6, from the fall of PUMP_ON to the last
 plate edge (``doc/pump_osc.rst``). The divider has four equal legs of
 diode-connected ``pfet_g5v0d10v5``, and the comparator has an
-``nfet_03v3_nvt`` input pair with cross-coupled pFET loads.
+``nfet_03v3_nvt`` input pair with pFET loads, drawn as a compact analog
+layout.
 
 ``pump_reg`` must come with a bench ``reg_trip`` that forces VPP on the
 extracted regulator with a slow ramp up and down, and prints the upper and
-lower trip points referred to VPP. It runs with mismatch samples at the
-typical corner. Every sample must meet three conditions:
+lower trip points referred to VPP. It runs with mismatch samples at tt_3v0
+and tt_3v6. Every sample must meet three conditions:
 
 - The lower trip point, less the droop of one word-line rise, is above 4.8 V.
-- The upper trip point, plus two edges and the measured edge dip, is below
-  5.4 V.
-- The hysteresis, plus two edges, one word-line droop and the edge dip, is
-  within the 0.15 V ripple row.
+- The upper trip point, plus the lag at the crossing, two edges and the
+  measured edge dip, is below 5.4 V.
+- The hysteresis, plus the lag, two edges, one word-line droop and the edge
+  dip, is within the 0.15 V ripple row.
+
+A second bench, ``reg_loop``, runs the extracted loop through four bursts
+under a word line's charge every 100 ns, and holds VPP's peak under 5.4 V and
+the burst's peak-to-peak under 0.15 V at every corner.
 
 ``doc/pump_reg.rst`` gives what was built and measured: the samples hold all
-three, and the loop takes 70.6 ns at ff_3v6, far over the 4.17 ns above
-(R23 in ``doc/design_review.rst``).
+three, VPP's peak holds, and the loop takes 19.8 ns at ff_3v6, still over the
+4.17 ns above, with a peak-to-peak over 0.15 V at tt_3v6 and ss_3v6 (R23 in
+``doc/design_review.rst``).
 
 Crossings
 ---------

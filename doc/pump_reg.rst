@@ -2,9 +2,10 @@ pump_reg
 ========
 
 ``pump_reg`` regulates VPP. A divider of four equal legs puts VPP/4 on the
-tap, and a hysteretic comparator compares the tap with VREF. Its output, with
-EN, is PUMP_ON, which is high while VPP is below the window and runs
-``pump_osc``. VPP centres on 4 x VREF = 5.10 V.
+tap, and a comparator compares the tap with VREF. Its output, with EN, is
+PUMP_ON, which is high while VPP is below the window and runs ``pump_osc``.
+The trips centre on 5.05 to 5.07 V over the corners, some 40 mV under
+4 x VREF, and the hysteresis is 3 to 4 mV.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -21,7 +22,8 @@ EN, is PUMP_ON, which is high while VPP is below the window and runs
      - the divider's top; the divider draws 0.40 to 0.49 uA at 5.4 V
    * - VREF
      - input
-     - 1.275 V, gate load only: the input pair and the two tail sources
+     - 1.275 V, gate load only: the input pair, the tail and the pull-down
+       of CMP
    * - EN
      - input
      - low holds PUMP_ON low
@@ -41,30 +43,61 @@ EN, is PUMP_ON, which is high while VPP is below the window and runs
        ``cap_mim_m3_1`` 15 x 15 across each leg, its top plate on the upper
        node
    * - tail
-     - two ``nfet_g5v0d10v5`` 0.42/4 with their gates on VREF, about 1.1 uA
-       each at tt_3v0
+     - three ``nfet_g5v0d10v5`` 0.42/4 with their gates on VREF, 1.1 uA each
+       at tt_3v0, between two dummies
    * - input pair
-     - two ``nfet_03v3_nvt`` 8/0.9 in two fingers, TAP on MI1 and VREF on MI2
+     - eight ``nfet_03v3_nvt`` 2/0.9, four on TAP (MI1A to MI1D) and four on
+       VREF (MI2A to MI2D), in the order A A B B B B A A between two dummies
    * - loads
-     - on each side three diode-connected and four cross-coupled
-       ``pfet_g5v0d10v5`` 0.42/1; the cross-coupled pair is 4/3 of the
-       diodes, which sets the hysteresis
+     - on each side one diode-connected and one cross-coupled
+       ``pfet_g5v0d10v5`` 0.42/1 of the same size
    * - output stage
-     - two 0.42/1 pFETs from XA pull CMP up, two from XB feed an nFET mirror
-       (0.42/1) that pulls it down, so CMP is high while the tap is above the
-       trip
+     - two 0.42/1 pFETs from XA (MOA1, MOA2) pull CMP up against MS, an
+       ``nfet_g5v0d10v5`` 0.42/10 on VREF, so CMP is high while the tap is
+       above the trip
    * - gate
-     - an inverter from CMP to UP (0.42/1 and 1/1), a NAND2 of UP and EN, and
-       an inverter to PUMP_ON
+     - an inverter from CMP to UP, a NAND2 of UP and EN, and an inverter to
+       PUMP_ON
 
 The cell is given as a device list in ``cells/pump_reg/devices.py``, from
-which ``pump_reg.sch`` is written. ``layout.py`` draws the comparator and the
-gate as a ``posboost.primitives.rows`` block (the sub-cell ``pump_reg_cmp``)
-and the divider beside it: the four legs in a row at one pitch, alike in
-orientation, and each capacitor above its leg. One p-tap ring surrounds both
-in the top cell. The cell measures 170.7 x 31.7 um, 5406 um2
-(``pump_reg.area_um2``), and carries 370 fF of wiring
-(``pump_reg.wiring_fF``). The nets TAP and CMP are labelled for the benches.
+which ``pump_reg.sch`` is written. ``layout.py`` draws the divider as before:
+the four legs in a row at one pitch and each capacitor above its leg, on
+metal3 tracks. The comparator is the sub-cell ``pump_reg_cmp``, 1.5 um right
+of the bottom leg, so that TAP runs about 5 um from its track to the pair's
+gate bus. Its tail, input pair and loads are three stacked finger rows
+(``posboost.primitives.fingers``), each in one diffusion with a metal2 bus
+for every net. The pair is common-centroid and the loads are mirrored about
+the row's middle. MS and the gate are a small ``rows`` block beside them. One
+p-tap ring surrounds the whole cell. The cell measures 3562 um2
+(``pump_reg.area_um2``, was 5085 um2) and carries 269 fF of wiring
+(``pump_reg.wiring_fF``, was 378 fF). The nets TAP and CMP are labelled for the
+benches.
+
+.. list-table:: Wiring of the inner nets from the extracted netlist (fF)
+   :header-rows: 1
+
+   * - net
+     - rows block, commit 9968581
+     - finger rows, commit 719a4a3
+   * - XA
+     - 24.5
+     - 6.4
+   * - XB
+     - 17.6
+     - 4.0
+   * - CS
+     - 24.1
+     - 7.4
+   * - CMP
+     - 15.3
+     - 6.7
+   * - TAP
+     - 92.2
+     - 79.9
+
+TAP keeps 51 fF to VSS, most of it from the divider: about 26 fF between the
+plates of the bottom capacitor and 20 fF of the bottom leg's n-well and the
+third capacitor's bottom plate.
 
 Sizing
 ------
@@ -73,33 +106,46 @@ The divider. A 2/10 leg carries 0.46 uA at 1.35 V at tt_3v0, so the divider
 holds its 1 uA at 5.4 V with margin at every corner. The tap's error from
 the legs' mismatch is the bottom leg's threshold less the mean of the four,
 0.87 sigma of one leg, and the kit gives a 2/10 pFET 2.7 mV, so the legs move
-VPP by about 9 mV (one sigma). Each leg's n-well and each capacitor's bottom
-plate put about 20 fF on N2, N3 and TAP. Against the 450 fF capacitors that
-leaves the tap about 0.9 of a quarter of a fast step of VPP (a ladder of the
-four capacitors with 20 fF at each inner node), and the legs restore the
-rest over some hundreds of ns.
+VPP by about 9 mV (one sigma).
 
-The comparator. With the tail at about 2.2 uA the pair runs near weak
-inversion. The trip comes when the side that is turning on carries 4/3 of
-the other's current, less where the cross-coupled device on the high side
-is still leaving its linear region. Small loads keep the two inner nodes
-light, at about 35 fF of wiring each and as much again of devices; their
-mismatch dominates the offset, 6.0 mV at the tap (one sigma), and the
-spread of the hysteresis.
+The comparator. The tail's 3.3 uA at tt_3v0 puts each finger of the pair at
+0.40 uA, in weak inversion, where the pair's transconductance is largest for
+its current: 9.4 uS a finger at the trip. With a diode and a cross-coupled
+load of equal size on each side, the loads cancel for a difference between
+XA and XB, so the pair's difference current charges the two nodes alone and
+the stage's gain is set by the pair. The loads are 0.42/1, long enough that
+their mismatch referred to the tap stays under that of the pair, and short
+enough that XA holds 15 fF in all (its wiring, four gates of the loads and
+the output stage, and the pair's drains).
 
-The current. In the state with PUMP_ON high the tail's 2.2 uA and the
-mirror branch flow together, 2.7 to 4.6 uA from VDD; with PUMP_ON low the
-output stage draws nothing and the comparator takes 1.7 to 2.8 uA.
+The output stage draws no current in either steady state but one: MS sinks
+0.45 uA at tt_3v0 while CMP is high. CMP rises once XA has fallen far enough
+for MOA1 and MOA2 to carry more than MS. Near the pair's balance they carry
+much more, so the trip lies where side A carries little, and the trips sit
+about 12 mV under VREF at the tap. A DC sweep of the schematic netlist at
+tt_3v0 gives 5.0488 V for the centre of the trips, against 5.0493 V from
+``reg_trip`` (``tests/test_reg.py``). A sink equal to MOA's current at balance
+centred the trips within 2 mV of 5.100 V in a schematic trial, but needed a
+0.42/4 sink, and the comparator then had to run on two tail devices to stay
+under 5 uA at ff_3v6, which made it 6% to 17% slower.
+
+The hysteresis is 3 to 4 mV at VPP. It comes from the output stage's and the
+gate's coupling back onto XA, not from a ratio of loads, so it barely moves
+with mismatch: 3.36 to 3.85 mV over the 80 samples below.
+
+The current. With PUMP_ON high the tail alone flows, 2.6 to 4.2 uA; with
+PUMP_ON low MS adds its current, 3.0 to 4.8 uA.
 
 Figures per corner
 ------------------
 
 ``reg_trip`` ramps VPP on the extracted ``pump_reg`` from 4.6 V to 5.6 V and
-back, at 5 mV/us between 4.9 and 5.3 V and at 0.1 V/us outside, so that the
-comparator's delay of some 100 ns at its trip adds under 1 mV. The trips are
-VPP at PUMP_ON's fall on the way up and its rise on the way down
-(``benches/reg_trip.py``). The figures are from ``signoff sim
-signoff/posboost.toml reg_trip`` at commit 914f9d2.
+back, at 5 mV/us between 4.9 and 5.3 V and at 0.1 V/us outside. The trips
+are VPP at PUMP_ON's fall on the way up and its rise on the way down. After
+the slow ramp, VPP rises from 4.8 V at 4 mV/ns, the slew of VPP while pumping
+at 3.6 V, and the comparator's delay runs from the tap's pass through its
+level at the upper trip to CMP's rise (``benches/reg_trip.py``). The figures
+are from ``signoff sim signoff/posboost.toml reg_trip`` at commit 0f97f5c.
 
 .. list-table::
    :header-rows: 1
@@ -110,124 +156,142 @@ signoff/posboost.toml reg_trip`` at commit 914f9d2.
      - hysteresis (mV)
      - divider at 5.4 V (uA)
      - comparator, PUMP_ON high / low (uA)
+     - delay on 4 mV/ns (ns)
    * - tt_3v0
-     - 5.1152
-     - 5.0852
-     - 30.0
-     - 0.460
-     - 3.44 / 2.18
+     - 5.0510
+     - 5.0475
+     - 3.5
+     - 0.461
+     - 3.27 / 3.70
+     - 26.2
    * - tt_3v6
-     - 5.1215
-     - 5.0791
-     - 42.4
-     - 0.460
-     - 3.55 / 2.18
+     - 5.0681
+     - 5.0644
+     - 3.7
+     - 0.461
+     - 3.27 / 3.70
+     - 28.2
    * - ss_3v0
-     - 5.1164
-     - 5.0841
-     - 32.4
+     - 5.0489
+     - 5.0449
+     - 4.0
      - 0.492
-     - 2.74 / 1.75
+     - 2.62 / 2.97
+     - 32.3
    * - ss_3v6
-     - 5.1229
-     - 5.0777
-     - 45.3
+     - 5.0652
+     - 5.0611
+     - 4.1
      - 0.492
-     - 2.83 / 1.75
+     - 2.62 / 2.97
+     - 32.8
    * - ff_3v0
-     - 5.1139
-     - 5.0865
-     - 27.4
+     - 5.0536
+     - 5.0506
+     - 3.1
      - 0.401
-     - 4.49 / 2.82
+     - 4.22 / 4.76
+     - 21.4
    * - ff_3v6
-     - 5.1199
-     - 5.0807
-     - 39.3
+     - 5.0713
+     - 5.0682
+     - 3.1
      - 0.401
-     - 4.64 / 2.82
+     - 4.22 / 4.76
+     - 21.8
 
-At each corner the VPP trips are four times the tap's within 0.1%, and the
-trips centre within 1 mV of 5.100 V. The hysteresis is 27 to 45 mV, against
-the architecture's 40 mV.
+At each corner the VPP trips are four times the tap's within 0.1%. The
+comparator draws at most 4.76 uA, at ff_3v6, against the 5 uA of
+``pump_reg_comparator_current``.
 
 Mismatch
 --------
 
-The same command runs 40 mismatch samples at tt_3v0 with signoff's fixed
-seeds. Mean, sigma and extremes over the 40, from the command's
-``spec/values.csv``:
+The same command runs 40 mismatch samples at tt_3v0 and 40 at tt_3v6 with
+signoff's fixed seeds. Extremes and sigma over each set of 40, from the
+command's ``spec/values.csv``, for the rows-block comparator (the bench at
+commit 9968581, with the samples at tt_3v6 added) and for the finger rows:
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - mean
-     - sigma
-     - least
-     - greatest
+     - rows block, tt_3v0
+     - rows block, tt_3v6
+     - finger rows, tt_3v0
+     - finger rows, tt_3v6
      - row's bound
    * - upper trip (V)
-     - 5.1154
-     - 0.0284
-     - 5.0506
-     - 5.1742
-     - at most 5.345
+     - 5.051 to 5.174, sigma 0.028
+     - 5.058 to 5.182, sigma 0.028
+     - 4.948 to 5.107, sigma 0.033
+     - 4.967 to 5.120, sigma 0.033
+     - at most 5.3368
    * - lower trip (V)
-     - 5.0841
-     - 0.0298
-     - 5.0156
-     - 5.1470
-     - at least 4.806
+     - 5.016 to 5.147, sigma 0.030
+     - 5.010 to 5.144, sigma 0.030
+     - 4.944 to 5.103, sigma 0.033
+     - 4.963 to 5.117, sigma 0.033
+     - at least 4.8124
    * - hysteresis (mV)
-     - 31.3
-     - 20.8
-     - 3.8
-     - 89.3
-     - at most 89.5
+     - 3.8 to 89.4, sigma 20.8
+     - 4.1 to 103.3, sigma 23.1
+     - 3.36 to 3.75, sigma 0.09
+     - 3.50 to 3.85, sigma 0.08
+     - at most 74.4
    * - comparator (uA)
-     - 
-     - 0.18
-     - 3.13
-     - 3.86
+     - 3.13 to 3.86
+     - 3.22 to 3.99
+     - 3.59 to 3.78
+     - 3.60 to 3.78
      - at most 5
+   * - delay on 4 mV/ns (ns)
+     - 
+     - 
+     - 25.5 to 28.2
+     - 26.4 to 29.0
+     - 
    * - PUMP_ON edges
      - 2
-     - 0
+     - 2
      - 2
      - 2
      - at most 2
 
-The trips have 170 mV of margin above and 210 mV below. The hysteresis is
-the weak figure: sample 9 reaches 89.3 mV against a bound of 89.5 mV, and
-the least is 3.8 mV. Its spread comes from the 4/3 ratio of the
-small loads, whose currents differ by tens of percent in weak inversion.
-Loads of 0.42/10 in strong inversion held the hysteresis to 8.5 +- 0.3 mV at
-the tap in a trial on the schematic, but made the comparator two to three
-times slower. No sample chatters: each has one edge of PUMP_ON on the way
-up and one on the way down.
+The rows block's sample 9 reached 103.3 mV at tt_3v6, past the tightened
+bound. The finger rows hold every row with 130 mV to spare below and 215 mV
+above. Their offset is larger (sigma 8 mV at the tap, 33 mV at VPP), because
+the pair's fingers are 2/0.9 and the loads 0.42/1, but the hysteresis no
+longer depends on a ratio of small loads.
 
 The bounds of the rows take each term at its worst corner (the comments in
-``signoff/posboost.toml``): one word-line droop of 5.9 mV from the hand
-analysis (Ripple budget), two edges of 25.82 mV (the largest
-``step_per_edge_mv``, ss_3v6) and the edge dip of 2.89 mV (the largest
-``edge_dip_mv``, tt_3v0), the last two from ``signoff sim
-signoff/posboost.toml doubler`` on the files of commit d53dda4.
+``signoff/posboost.toml``): one word-line droop of 12.4 mV, a rise of the
+extracted ``wl_drive`` (``doc/wl_driver.rst``); the lag at the crossing of
+8.7 mV, ``reg_loop``'s VPP at the crossing less the upper trip at ff_3v6; two
+edges of 25.82 mV (the largest ``step_per_edge_mv``, ss_3v6); and the edge dip
+of 2.89 mV (the largest ``edge_dip_mv``, tt_3v0). The trip and hysteresis
+bounds were 4.806 V, 5.345 V and 89.5 mV before the lag and the measured droop
+were taken in.
 
 Loop
 ----
 
 ``reg_loop`` runs the extracted ``pump_reg``, ``pump_osc``, ``pump_clk`` and
-two ``pump_doubler`` on 16 pF. Until 7.5 us the oscillator is off and a
-source ramps VPP through the upper trip at 27 mV/us, which gives the tap's
-level at the trip; at that rate the comparator's delay of 100 to 200 ns puts
-the level up to about 1 mV above the static one at the tap, a fifth of one
-edge at 3.6 V. Then the source lets go at 5.04 V and EN rises, the pump drives
-VPP up, and ``benches/reg_loop.py`` takes the first pass of the tap through
-that level as the crossing. It counts the plate edges after it and the delay
-to the oscillator's stop (the later of PUMP_ON's fall and the last edge).
-Figures from ``signoff sim signoff/posboost.toml reg_loop`` at commit
-914f9d2:
+two ``pump_doubler`` on 16 pF. Until 13 us the oscillator is off and a source
+ramps VPP at 27 mV/us up through the upper trip and down through the lower
+one, which gives the tap's level at each trip. Then the source lets go at
+5.04 V and EN rises. From then on a word line's charge is drawn from VPP every
+100 ns, 0.2 pC as it rises and 0.15 pC as it falls 20 ns later, the largest
+that the extracted ``wl_drive`` draws at 5.1 V. The load spreads the
+crossings over the phases of the plate edges. The run holds four whole
+bursts, and ``benches/reg_loop.py`` prints the worst of each figure over them:
+the plate edges after the tap's crossing of the upper level, the delay to the
+oscillator's stop, VPP's peak, and the burst's peak-to-peak (its peak less
+the least VPP before the next crossing).
+
+The figures below are from ``signoff sim signoff/posboost.toml reg_loop``, on
+the rows-block comparator at commit 9968581 and on the finger rows at commit
+719a4a3.
 
 .. list-table::
    :header-rows: 1
@@ -235,85 +299,206 @@ Figures from ``signoff sim signoff/posboost.toml reg_loop`` at commit
    * - corner
      - delay (ns)
      - edges after the crossing
-     - VPP at the crossing (V)
      - VPP's peak (V)
+     - peak-to-peak (V)
+     - start delay and its droop (ns, mV)
    * - tt_3v0
-     - 145.6
-     - 20
-     - 5.1298
-     - 5.1664
+     - 219.0 / 72.5
+     - 30 / 10
+     - 5.145 / 5.091
+     - 0.107 / 0.067
+     - 125, 42 / 67, 19
    * - tt_3v6
-     - 90.5
-     - 15
-     - 5.1305
-     - 5.4314
+     - 93.6 / 26.8
+     - 16 / 5
+     - 5.430 / 5.202
+     - 0.393 / 0.160
+     - 166, 33 / 87, 13
    * - ss_3v0
-     - 197.2
-     - 22
-     - 5.1265
-     - 5.1922
+     - 222.3 / 60.7
+     - 25 / 7
+     - 5.168 / 5.133
+     - 0.139 / 0.116
+     - 218, 48 / 73, 21
    * - ss_3v6
-     - 110.3
-     - 15
-     - 5.1321
-     - 5.4814
+     - 116.3 / 34.5
+     - 16 / 5
+     - 5.480 / 5.215
+     - 0.463 / 0.186
+     - 217, 48 / 98, 22
    * - ff_3v0
-     - 129.0
-     - 22
-     - 5.1292
-     - 5.1440
+     - 392.2 / 75.9
+     - 66 / 13
+     - 5.127 / 5.087
+     - 0.074 / 0.060
+     - 139, 30 / 85, 21
    * - ff_3v6
-     - 70.6
-     - 14
-     - 5.1296
-     - 5.3829
+     - 73.8 / 19.8
+     - 15 / 4
+     - 5.379 / 5.182
+     - 0.341 / 0.135
+     - 131, 35 / 67, 14
 
-The loop misses both of its rows by far: 14 to 22 edges follow the crossing
-against one, and the delay at ff_3v6 is 70.6 ns against 5 ns. At 3.6 V, where
-each edge is 19 to 26 mV, VPP overshoots to 5.38 to 5.48 V, past the
-window's 5.4 V. VPP at the crossing is 10 to 15 mV above the static trip,
-because the tap follows VPP's steps through the capacitors a little short of
-a quarter.
+Each cell gives the rows block first and the finger rows second. VPP's peak
+now stays under 5.4 V at every corner (``pump_reg_loop_peak``). The
+peak-to-peak meets the 0.15 V of ``pump_reg_loop_ripple`` at four corners and
+misses it at tt_3v6 (0.160 V) and ss_3v6 (0.186 V). The delay and the edges
+miss ``pump_reg_loop_delay`` and ``pump_reg_loop_edges`` by far at every corner.
 
-The delay is the comparator's. Just past its trip the input pair turns only
-tens of nA to the other side, and the positive feedback of a 4/3 load ratio
-grows slowly, so the inner nodes, each about 70 fF with wiring, take tens of
-ns to cross; CMP then moves on about 1 uA. On the schematic netlists,
-without wiring, the same bench gave 19 ns at ff_3v6, 24 ns at ff_3v0 and
-49 ns at ss_3v0. Speeding the nodes by an order of magnitude
-needs about ten times the current at the same capacitance, which the 5 uA
-budget does not hold (R23 in ``doc/design_review.rst``). Trials of the
-comparator alone, in a scratch harness that was not kept, on schematic
-netlists with the tap ramped at 1 mV/ns through the upper trip:
+At ss_3v6 the burst of the largest peak-to-peak adds up as follows: 11 mV of
+hysteresis at the bench's ramp, 3 mV of lag, six edges of 25.8 mV (the
+crossing edge and five after it), 22 mV of droop in the 98 ns before the next
+start and 3 mV of dip, 194 mV by hand against 186 mV simulated. The edges are
+three quarters of it. At 3.6 V an edge comes every 5 to 7 ns, and the
+comparator's delay of 22 to 33 ns on VPP's slew lets four or five of them
+follow the crossing.
+
+The delay. The comparator's delay on a ramp is set by the pair's difference
+current charging XA: after the tap passes the trip, XA falls by
+Gm s t^2 / (2 C), with Gm the pair's transconductance into XA (half that of
+one side), s the tap's slope and C the node's capacitance, until it has
+fallen far enough for MOA1 and MOA2 to lift CMP. ``tests/test_reg_loop.py``
+takes C from an AC probe of XA on the extracted cell (15.4 fF), Gm from an
+operating point of one finger at the extracted bias (2 x 9.39 uS), and the
+tap's slope (0.843 mV/ns) and XA's fall (353 mV) from ``reg_trip`` at
+tt_3v0. The hand delay of 26.19 ns matches the simulated 26.20 ns. For the
+5 ns that ``pump_reg_loop_delay`` asks at ff_3v6, C dV / Gm would have to fall
+by a factor of 19 at the same slope, where the four gates on XA alone hold
+about 5 fF and the current is capped at 5 uA (``doc/attempts/pump_reg_loop_1.rst``
+to ``_3.rst``).
+
+Designs tried
+-------------
+
+Each design is listed with the figures of its extracted netlists: the
+comparator's current in both states of PUMP_ON at its worst corner, the loop
+delay at ff_3v6 and ss_3v6, the most edges after the crossing over the six
+corners, VPP's highest peak, the largest peak-to-peak, and the hysteresis
+over the mismatch samples at tt_3v0 and tt_3v6.
 
 .. list-table::
    :header-rows: 1
 
-   * - variant
-     - delay at ff_3v6 (ns)
-     - current (uA)
-     - what else changed
-   * - as drawn (0.42/1 loads)
-     - 23
-     - 4.1
+   * - design
+     - current, high / low (uA)
+     - delay ff_3v6 / ss_3v6 (ns)
+     - edges
+     - peak (V)
+     - peak-to-peak (V)
+     - hysteresis (mV)
+   * - rows block, three diode and four cross-coupled 0.42/1 loads a side
+       (``reg_loop`` at 9968581)
+     - 4.64 / 2.82
+     - 73.8 / 116.3
+     - 66
+     - 5.480
+     - 0.463
+     - 3.8 to 89.4, 4.1 to 103.3
+   * - the same with a second tail of about 30 uA while UP is high (earlier
+       bench of one crossing, commit 914f9d2)
+     - 25 to 48
+     - 4 to 35 at five corners
+     - 5
      - 
-   * - loads 0.42/0.5, five and six a side, three in the mirror
-     - 20
-     - 4.3
-     - more offset
-   * - loads 0.42/10
-     - 67
-     - 3.8
-     - hysteresis spread 0.3 mV, slower
-   * - a second tail of about 30 uA while UP is high
-     - 7
-     - 44
-     - hysteresis 6 mV at the tap
+     - 
+     - down to -5, five of 40 samples chatter
+   * - finger rows, one diode and one cross-coupled 0.42/1 load a side, an
+       output stage on MS (the cell, 719a4a3)
+     - 4.22 / 4.76
+     - 19.8 / 34.5
+     - 13
+     - 5.215
+     - 0.186
+     - 3.36 to 3.75, 3.50 to 3.85
+   * - the finger rows with the hysteresis set by the divider: a 0.42/20
+       pFET beside MD4, switched to VSS by an nFET on UP
+     - 4.22 / 4.76
+     - 24.1 / 41.9
+     - 49
+     - 5.282
+     - 0.254
+     - 69.2 to 74.6 (eight samples at tt_3v0)
+   * - the finger rows with the second doubler's plates held, one doubler
+       pumping
+     - 4.22 / 4.76
+     - 29.5 / 43.3
+     - 73
+     - 5.151
+     - 0.118
+     - as the finger rows
 
-The last one was also run on the extracted cell in ``reg_loop`` and
-``reg_trip``: 1 to 5 edges after the crossing at five corners, 4 to 35 ns,
-and at ff_3v0 no fall of PUMP_ON followed the crossing, since with the
-second tail on the comparator trips below the level that the slow ramp
-finds, so the bench printed its failing value. It drew
-25 to 48 uA, the hysteresis fell as low as -5 mV over the samples, and five
-samples chattered (up to 32 edges of PUMP_ON). It is not in the cell.
+The last two were run on the extracted netlists of commit 719a4a3 with the
+change made in copies of the run folders' decks: the two devices added inside
+the extracted ``pump_reg``, or the second doubler's CLK and CLKB held at VSS
+and VDD. The edges of the last one are counted on the first doubler's plates
+alone.
+
+The comparator's delay with small inner nodes gave the largest step: the
+delay at ff_3v6 fell from 73.8 to 19.8 ns and the peak from 5.480 to 5.215 V,
+and the hysteresis spread shrank from 86 mV to 0.4 mV. The divider's
+hysteresis is tight, but the smallest tabled pFET beside a 2/10 leg moves the
+trip by some 70 mV, more than the ripple allows. A smaller step would need a
+leg longer than any tabled size, and the leg's RC of some hundreds of ns
+delays the switch. It is not in the cell. Holding one doubler at 3.6 V halves the
+edges per nanosecond and brings the peak-to-peak to 0.112 to 0.118 V at the
+3.6 V corners, but at ff_3v0 one doubler barely outruns the load: 73 edges
+and 432 ns follow the crossing there. The pump needs both doublers at 3.0 V,
+so this lever needs a circuit that enables the second doubler only below
+the window or below some supply, which is not drawn. That circuit is the way
+left to ``pump_reg_loop_ripple`` at 3.6 V, which stays pending with 0.186 V.
+The schematic trials that led to the finger rows (delay on a ramp of
+1 mV/ns at the tap, 2 to 4 fF on each inner node) ran in a scratch harness
+that was not kept.
+
+.. list-table:: One doubler pumping, extracted, commit 719a4a3
+   :header-rows: 1
+
+   * - corner
+     - delay (ns)
+     - edges after the crossing
+     - VPP's peak (V)
+     - peak-to-peak (V)
+   * - tt_3v0
+     - 143.8
+     - 20
+     - 5.084
+     - 0.070
+   * - tt_3v6
+     - 39.0
+     - 7
+     - 5.145
+     - 0.113
+   * - ss_3v0
+     - 150.7
+     - 17
+     - 5.087
+     - 0.072
+   * - ss_3v6
+     - 43.3
+     - 6
+     - 5.151
+     - 0.118
+   * - ff_3v0
+     - 431.7
+     - 73
+     - 5.063
+     - 0.030
+   * - ff_3v6
+     - 29.5
+     - 6
+     - 5.151
+     - 0.112
+
+Against the hand figures
+------------------------
+
+``tests/test_reg_loop.py`` runs ``reg_loop`` and ``doubler`` at tt_3v6 and
+adds the terms of the burst of the largest peak-to-peak from printed figures:
+the hysteresis and the lag from the tap's levels and VPP at the crossing,
+one ``step_per_edge_mv`` for the crossing edge and each edge after it, the
+droop over the start delay, and ``edge_dip_mv``. The sum must lie within 25%
+of ``burst_pp_v``. With the figures of the runs above it is 163 mV against
+160 mV. The same file holds the comparator's delay at tt_3v0 against
+sqrt(2 C dV / (Gm s)), as described under Loop, within 0.7 to 1.4 times.
+Both have cases for a figure off by two, two terms swapped, and a missing or
+garbled figure.

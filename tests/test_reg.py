@@ -1,12 +1,16 @@
-"""reg_trip on the extracted pump_reg against hand figures: the trips about 4 x VREF, the divider's 4:1, and
-the divider current against one leg's operating point."""
+"""reg_trip on the extracted pump_reg against a second simulation and hand figures: the trips about those of
+a DC sweep of the schematic, the divider's 4:1, and the divider current against one leg's operating point.
+
+The comparator trips where its output stage balances, not where the pair does, so its trips sit some 50 mV
+under 4 x VREF; the DC sweep of the schematic netlist gives that offset without the layout's wiring."""
 
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from posboost.analysis import devices, kit
+from posboost.analysis import devices, kit, ngspice
 from printed import figure, figures, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,7 +21,7 @@ LEGS = 4
 LEG_W, LEG_L = 2, 10              # cells/pump_reg/devices.py
 V_DIVIDER = 5.4                   # reg_trip reads the divider current as VPP passes 5.4 V
 
-# the centre of the trips within 10 mV of 4 x VREF, each trip within 5 mV of the centre plus or minus half
+# the centre of the trips within 10 mV of the schematic's, each trip within 5 mV of the centre plus or minus half
 # the hysteresis, each VPP trip within 0.2% of four times the tap's, and the current within 5% of one leg's
 CENTRE = 0.010
 HALF = 0.005
@@ -41,7 +45,29 @@ def leg_current(tmp_path):
     return devices.diode_current(by_name[CORNER], tmp_path, LEG_W, LEG_L, V_DIVIDER / LEGS) * 1e6
 
 
-def misses(output, hand_current):
+def schematic_centre(tmp_path):
+    """The centre of the trips of the schematic netlist in a DC sweep of VPP up and then down."""
+    corner = {entry.name: entry for entry in kit.corners()}[CORNER]
+    netlist = ROOT / "build" / "netlist" / "pump_reg.spice"
+    if not netlist.exists():
+        pytest.fail(f"{netlist} is missing; run make netlists")
+    trips = []
+    for name, start, stop, step in (("up", 4.9, 5.3, 0.0005), ("down", 5.3, 4.9, -0.0005)):
+        body = "\n".join([f'.include "{netlist}"', f"vdd vdd 0 {corner.vdd}", "vss vss 0 0", f"vref vref 0 {VREF}",
+                          f"ven en 0 {corner.vdd}", "vvpp vpp 0 5",
+                          "xdut vdd vss vpp vref en pump_on pump_reg", f".dc vvpp {start} {stop} {step}"])
+        plots = ngspice.run(ngspice.deck(f"pump_reg sweep {name}", body, corner), tmp_path / name, "sweep")
+        vpp = ngspice.vector(plots, "DC transfer characteristic", "v(vpp)")
+        pump_on = ngspice.vector(plots, "DC transfer characteristic", "v(pump_on)")
+        high = pump_on > corner.vdd / 2
+        flips = np.flatnonzero(high[1:] != high[:-1])
+        if not len(flips):
+            pytest.fail(f"PUMP_ON does not switch in the {name} sweep of the schematic")
+        trips.append(vpp[flips[0] + 1])
+    return sum(trips) / 2
+
+
+def misses(output, hand_current, hand_centre=LEGS * VREF):
     """What differs from the hand figures, as text; empty when all agree."""
     found = figures(output, "reg_trip", CORNER)
     high, low, hyst = (figure(found, name) for name in ("trip_high_v", "trip_low_v", "hysteresis_v"))
@@ -51,12 +77,12 @@ def misses(output, hand_current):
     if not hyst > 0 or abs(hyst - (high - low)) > 1e-4:
         wrong.append(f"hysteresis {hyst} V is not the upper trip {high} V less the lower {low} V, above 0")
     centre = (high + low) / 2
-    if abs(centre - LEGS * VREF) > CENTRE:
-        wrong.append(f"the trips centre on {centre:.4f} V, not 4 x VREF = {LEGS * VREF:.4f} V")
+    if abs(centre - hand_centre) > CENTRE:
+        wrong.append(f"the trips centre on {centre:.4f} V, not on {hand_centre:.4f} V")
     for name, trip, sign in (("upper", high, 1), ("lower", low, -1)):
-        hand = LEGS * VREF + sign * hyst / 2
+        hand = hand_centre + sign * hyst / 2
         if abs(trip - hand) > HALF:
-            wrong.append(f"the {name} trip {trip:.4f} V is not 4 x VREF {'+' if sign > 0 else '-'} half the "
+            wrong.append(f"the {name} trip {trip:.4f} V is not {hand_centre:.4f} V {'+' if sign > 0 else '-'} half the "
                          f"hysteresis, {hand:.4f} V")
     for name, trip, tap in (("upper", high, tap_high), ("lower", low, tap_low)):
         if abs(trip / tap / LEGS - 1) > RATIO:
@@ -69,7 +95,7 @@ def misses(output, hand_current):
 
 def test_trips_and_divider_match_hand(tmp_path):
     output = simulate("reg_trip", CORNER, LAYOUT)
-    wrong = misses(output, leg_current(tmp_path))
+    wrong = misses(output, leg_current(tmp_path), schematic_centre(tmp_path))
     assert not wrong, "\n".join(wrong) + "\n" + output
 
 
@@ -103,7 +129,7 @@ def test_swapped_trips_fail():
 
 @pytest.mark.parametrize("high, low", [(5.1352, 5.1052), (5.0952, 5.0652)])
 def test_trips_off_centre_fail(high, low):
-    # both trips 20 mV above or below where 4 x VREF and the hysteresis put them
+    # both trips 20 mV above or below where a centre of 4 x VREF and the hysteresis put them
     wrong = misses(sample(high, low), 0.4605)
     assert any("centre" in line for line in wrong)
     assert any("half the hysteresis" in line for line in wrong)
