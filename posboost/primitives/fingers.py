@@ -15,7 +15,7 @@ from ..devices import Device
 from ..tech import GRID, RULES, snap_up
 from . import Drawn
 from .bins import check as check_bin
-from .mos import CONTACT_PITCH, CONTACT_TO_GATE, DEVICES, END_ENCLOSURE, MIN_LENGTH, MIN_WIDTH, SD_LENGTH, _size
+from .mos import CONTACT_TO_GATE, DEVICES, END_ENCLOSURE, MIN_LENGTH, MIN_WIDTH, SD_LENGTH, _size, contact_columns
 from .place import body, well
 from .rings import RING_WIDTH
 from .route import rect
@@ -215,16 +215,7 @@ def finger_row(layout, name, devices, above=(), below=()):
     gate_centres = [x + length // 2 // GRID * GRID for x in gate_x]
 
     # strip contacts over the finger width
-    rows = max(1, (height - 2 * RULES["licon.5a"] + RULES["mcon.2"]) // CONTACT_PITCH)
-    span = rows * CONTACT_PITCH - RULES["mcon.2"]
-    y0 = (height - span) // 2 // GRID * GRID
-    for x in columns:
-        for number in range(rows):
-            y = y0 + number * CONTACT_PITCH
-            contact = db.Box(x, y, x + RULES["licon.1"], y + RULES["licon.1"])
-            rect(cell, "licon", contact)
-            rect(cell, "mcon", contact)
-        rect(cell, "li", db.Box(x, y0 - RULES["li.5"], x + RULES["licon.1"], y0 + span + RULES["li.5"]))
+    y0, span = contact_columns(cell, columns, height)
 
     # gate contact rows, clear of the strips' li and of the other side's poly
     li_clear = RULES["li.5"] + RULES["li.3"] + GATE_LI

@@ -8,7 +8,7 @@ import math
 
 import klayout.db as db
 
-from ..tech import RULES, um
+from ..tech import GRID, RULES, um
 from . import Drawn
 from .bins import check as check_bin
 from .route import cut_array, rect
@@ -42,6 +42,24 @@ def _size(name, value, minimum, unit="um"):
         raise ValueError(f"{name} = {value} {unit}: {error}") from None
 
 
+def contact_columns(cell, columns, height):
+    """Licon and mcon up each source and drain column of a diffusion height high, with li over them.
+
+    Returns the lowest contact's y and the contacts' span.
+    """
+    rows = max(1, (height - 2 * RULES["licon.5a"] + RULES["mcon.2"]) // CONTACT_PITCH)
+    span = rows * CONTACT_PITCH - RULES["mcon.2"]
+    y0 = (height - span) // 2 // GRID * GRID
+    for x in columns:
+        for row in range(rows):
+            y = y0 + row * CONTACT_PITCH
+            contact = db.Box(x, y, x + RULES["licon.1"], y + RULES["licon.1"])
+            rect(cell, "licon", contact)
+            rect(cell, "mcon", contact)
+        rect(cell, "li", db.Box(x, y0 - RULES["li.5"], x + RULES["licon.1"], y0 + span + RULES["li.5"]))
+    return y0, span
+
+
 def mos(layout, device, w, l, nf=1, name=None):
     """Draw device with total width w and length l (um) in nf fingers."""
     if device not in DEVICES:
@@ -69,19 +87,9 @@ def mos(layout, device, w, l, nf=1, name=None):
     columns = [END_ENCLOSURE] + [x + length + CONTACT_TO_GATE for x in gates]
 
     # contacts over the width of each finger
-    rows = max(1, (finger - 2 * RULES["licon.5a"] + RULES["mcon.2"]) // CONTACT_PITCH)
-    span = rows * CONTACT_PITCH - RULES["mcon.2"]
-    y0 = (finger - span) // 2 // 5 * 5
-    strips = []
-    for x in columns:
-        for row in range(rows):
-            y = y0 + row * CONTACT_PITCH
-            contact = db.Box(x, y, x + RULES["licon.1"], y + RULES["licon.1"])
-            rect(cell, "licon", contact)
-            rect(cell, "mcon", contact)
-        li_box = db.Box(x, y0 - RULES["li.5"], x + RULES["licon.1"], y0 + span + RULES["li.5"])
-        rect(cell, "li", li_box)
-        strips.append(db.Box(x - RULES["met1.4"], y0 - RULES["met1.5"], x + RULES["licon.1"] + RULES["met1.4"], y0 + span + RULES["met1.5"]))
+    y0, span = contact_columns(cell, columns, finger)
+    strips = [db.Box(x - RULES["met1.4"], y0 - RULES["met1.5"], x + RULES["licon.1"] + RULES["met1.4"], y0 + span + RULES["met1.5"])
+              for x in columns]
 
     # gate strap in poly with contacts, li along it, metal1 pad at the left end
     contact_y = max(finger + 300, strips[0].top - RULES["met1.5"] + RULES["li.3"] + RULES["li.5"])
