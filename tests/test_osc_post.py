@@ -200,3 +200,41 @@ def test_missing_phase_column(tmp_path):
     assert result.returncode != 0
     assert "=" not in result.stdout
     assert "v(p2b)" in result.stderr
+
+
+CROSS_HEADER = "time v(clk1) v(clkb1) v(clk2) v(clkb2)"
+CROSS_FIGURES = ["plate_high_min_frac", "plate_high_min_frac_1", "plate_high_min_frac_2"]
+
+
+def cross(folder, waves, header=CROSS_HEADER):
+    posts.write(folder, "osc_cross.txt", waves, header)
+    return posts.run("osc_cross.py", folder, VDD)
+
+
+@pytest.mark.parametrize("skews, lower", [((0.2, 0.4), 2), ((0.4, 0.2), 1)])
+def test_cross_takes_the_lower_doubler(tmp_path, skews, lower):
+    # a clkb that lags by 0.2 or 0.4 of its 1 ns ramp crosses its clk at 0.4 or 0.3 of the supply
+    waves = waveform(runs=((10, 190),), end=190, skew=skews)
+    found = posts.figures(cross(tmp_path, waves), CROSS_FIGURES)
+    assert found[f"plate_high_min_frac_{lower}"] == pytest.approx(0.3, abs=2e-3)
+    assert found[f"plate_high_min_frac_{3 - lower}"] == pytest.approx(0.4, abs=2e-3)
+    assert found["plate_high_min_frac"] == pytest.approx(0.3, abs=2e-3)
+
+
+def test_cross_without_enough_crossings_fails(tmp_path):
+    waves = waveform(runs=((10, 70),), end=190)
+    result = cross(tmp_path, waves)
+    assert result.returncode != 0
+    assert "cross" in result.stderr
+
+
+def test_cross_missing_column_fails(tmp_path):
+    result = cross(tmp_path, waveform(runs=((10, 190),), end=190), header="time v(clk1) v(clkb1) v(clk2)")
+    assert result.returncode != 0
+    assert "no column v(clkb2)" in result.stderr
+
+
+def test_cross_garbled_file_fails(tmp_path):
+    (tmp_path / "osc_cross.txt").write_text(CROSS_HEADER + "\n0 0 3 0 3\n1e-9 0 3 x 3\n")
+    result = posts.run("osc_cross.py", tmp_path, VDD)
+    assert result.returncode != 0
