@@ -80,6 +80,18 @@ times are the user time of ``signoff sim signoff/posboost.toml osc --corner
 CORNER`` under ``/usr/bin/time``, one corner after another, at commit c246d56.
 The slowest corner is tt_3v6 at 34.0 s.
 
+Plate crossings
+---------------
+
+``osc_cross`` is one transient of 190 ns of the extracted ``pump_osc``,
+``pump_clk`` and two ``pump_doubler``, the oscillator running throughout, and
+its post script reads only the four plates. Its row makes ``signoff run`` run
+it at ff_3v6 and over 24 mismatch samples there, 25 runs.
+``signoff sim signoff/posboost.toml osc_cross`` on the files of commit 8bffe41 took 185 s
+of user time under ``/usr/bin/time``, with the runs side by side, about 3.1
+CPU-minutes. The whole ``osc`` bench over the same samples would take about
+14 CPU-minutes.
+
 Regulator
 ---------
 

@@ -242,10 +242,10 @@ The first doubler's bench raised two more findings, R16 and R17.
        junction in an output well by 0.57 to 0.70 V in regulation at 3.6 V
        and 0.84 to 0.98 V during start-up. The kit's models lack the vertical
        PNP, so no other row sees the injection.
-     - ``pump_clk``'s last pull-up is 2 um wide, which limits the plate's
+     - ``pump_clk``'s last pull-up is a 4/1 pFET, which limits the plate's
        current and so the flying node's overshoot over VPP. In regulation
-       the peak is 0.04 to 0.18 V at every corner. From VPP = VDD it is 0.45
-       to 0.62 V, and three recorded attempts (a weaker pull-up, wider
+       the peak is 0.04 to 0.18 V at every corner. From VPP = VDD it is 0.46
+       to 0.64 V, and three recorded attempts (a weaker pull-up, wider
        switches, a well rail from a third doubler) reached 0.40 V at best and
        cost the 3.0 V charge (``doc/pump_clk.rst``, Start-up).
      - ``pump_fwd_bias_51`` and ``pump_fwd_bias_54``, met.
@@ -258,11 +258,37 @@ The first doubler's bench raised two more findings, R16 and R17.
        oscillator and the load.
      - The two plates of a doubler are kept together, because a plate that
        leads loses charge to VPP or VDD. On the extracted clocks the charge
-       per edge at 5.1 V is 43% to 67% of the refined figure at 3.0 V and
-       95% to 97% at 3.6 V, and at ff_3v0 it is 0.039 pC, 6.7 uA at
-       42.6 MHz.
+       per edge at 5.1 V was 43% to 67% of the refined figure at 3.0 V and
+       95% to 97% at 3.6 V. With the plate stage at L = 1 um (R30) it is
+       0.044 pC at ff_3v0, 7.5 uA at 42.8 MHz.
      - The ``doubler`` bench and ``tests/test_doubler.py`` at tt_3v6.
        ``vpp_load_min`` at ff_3v0 with ``pump_load`` (not built yet).
+
+The review of the clocks raised one more finding, R30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - finding
+     - what the design does
+     - covered by
+   * - R30
+     - The plate crossing was judged at the corners only (0.4034 VDD at
+       ff_3v6 against 0.4). Over 24 mismatch samples at ff_3v6 it ran from
+       0.3969 to 0.4115, and five fell under 0.4, so both plates of a
+       doubler can be low together on a real die.
+     - Threshold shifts of each device show that the plate stage's pull-up
+       of the rising plate and pull-down of the falling one carry two
+       thirds of the spread. The plate stage is drawn at L = 1 um, a 1/1 and
+       a 0.42/1 nFET against a 4/1 pFET: the crossing runs from 0.4214 to
+       0.4313 over the samples, the charge per edge at 3.0 V rises by 4% to
+       13%, and the step at 3.6 V grows by 2% (``doc/pump_clk.rst``,
+       Crossing under mismatch).
+     - ``pump_clk_both_low`` at the corners, and
+       ``pump_clk_both_low_samples`` over 24 samples of ``osc_cross`` at
+       ff_3v6, both met.
 
 Regulation
 ----------

@@ -89,8 +89,8 @@ where an edge starts every 4.17 ns, so the loop delay from the tap's crossing
 to the stop must stay under 4.17 ns there for at most one edge to follow the
 crossing edge. Otherwise the ripple budget counts three edges
 (``doc/hand_analysis.rst``, Ripple budget). Of that delay, ``pump_osc`` and
-``pump_clk`` take up to 1.6 ns at ff_3v6, from the fall of PUMP_ON to the last
-plate edge (``doc/pump_osc.rst``). The divider has four equal legs of
+``pump_clk`` take 1.7 ns at ff_3v6 from the fall of PUMP_ON to the last plate
+edge, and up to 2.8 ns over mismatch samples (``doc/pump_reg.rst``). The divider has four equal legs of
 diode-connected ``pfet_g5v0d10v5``, and the comparator has an
 ``nfet_03v3_nvt`` input pair with pFET loads, drawn as a compact analog
 layout.

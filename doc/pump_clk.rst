@@ -44,9 +44,9 @@ of a doubler switch together.
    * - second
      - 2/0.5, 1
      - 6/0.5, 2
-   * - last
-     - 1/0.5, 1
-     - 2/0.5, 1
+   * - last (L = 1 um)
+     - 1/1, 1 and 0.42/1, 1
+     - 4/1, 2
    * - cross-coupled pair, per doubler
      - 1/0.5, 1 (each)
      - 2/0.5, 1 (each)
@@ -56,9 +56,9 @@ of a doubler switch together.
 
 The cell is given as a device list in ``cells/pump_clk/devices.py``, from
 which ``pump_clk.sch`` is written and ``layout.py`` draws the layout with
-``posboost.primitives.rows``. Its 36 devices sit in two rows inside one p-tap
-ring. It measures 2478 um2 (``pump_clk.area_um2``) with 211 fF of wiring
-(``pump_clk.wiring_fF``).
+``posboost.primitives.rows``. Its 40 devices sit in two rows inside one p-tap
+ring. It measures 2967 um2 (``pump_clk.area_um2``) with 246 fF of wiring
+(``pump_clk.wiring_fF``), at commit 1e5cefe.
 
 Choice of the edges
 -------------------
@@ -92,10 +92,12 @@ never fall below 0.4 VDD.
 Figures
 -------
 
-The plate edges and the plates' margin are from the ``osc`` bench, the
-extracted ``pump_osc`` and ``pump_clk`` driving two extracted doublers held at
-5.1 V, with ``signoff sim signoff/posboost.toml osc`` at commit c246d56. The
-edge times are 10% to 90% of VDD on the four plates.
+The plate edges and the plates' margin below are those of the first plate
+stage, 1/0.5 and 2/0.5 devices, from the ``osc`` bench, the extracted
+``pump_osc`` and ``pump_clk`` driving two extracted doublers held at 5.1 V,
+with ``signoff sim signoff/posboost.toml osc`` at commit c246d56. The edge
+times are 10% to 90% of VDD on the four plates. The present plate stage is
+described under Crossing under mismatch.
 
 .. list-table:: Plates at each corner
    :header-rows: 1
@@ -222,10 +224,186 @@ charge per edge is 95% to 97% of the refined figure. At 3.0 V it is 43% to
 the pump delivers 0.039 pC an edge, 6.7 uA at 42.6 MHz. ``tests/test_doubler.py``
 holds the step and the charge within 35% of the refined figures at tt_3v6.
 
+Crossing under mismatch
+-----------------------
+
+``pump_clk_both_low`` is also judged over 24 mismatch samples at ff_3v6, where
+the crossing is lowest, on ``osc_cross``: the oscillator, ``pump_clk`` and the
+two doublers running for 190 ns, of which only the plates after 60 ns are
+read. With the first plate stage (1/0.5 nFET and 2/0.5 pFET) the corner gave
+0.4034 and the samples 0.3969 to 0.4120 (sigma 0.0037), and samples 5, 16, 4
+and 22 fell under 0.4 (``signoff sim signoff/posboost.toml osc_cross`` on the
+files of commit 8bffe41). The second doubler's plates cross lower than the
+first's in every sample.
+
+The lowest point is CLK2 rising while CLKB2 falls. Each device of the second
+doubler's chains, its keeper pair and its delay gate was shifted by +10 mV and
+-10 mV in threshold alone (a source in series with its gate, in copies of the
+nominal run at ff_3v6), and the crossing's change was weighted by the
+device's threshold sigma from the kit's mismatch parameters (8.2 mV um for
+``nfet_g5v0d10v5`` and 12 mV um for ``pfet_g5v0d10v5``, over the square root
+of the gate area). The run folders were not kept.
+
+.. list-table:: Sensitivity of the second doubler's crossing, first plate stage
+   :header-rows: 1
+
+   * - device
+     - W/L (um)
+     - change per +10 mV
+     - threshold sigma (mV)
+     - contribution to the sigma
+   * - MPCLK2C, CLK2's pull-up
+     - 2/0.5
+     - -0.00123
+     - 12.0
+     - 0.00148
+   * - MNCLKB2C, CLKB2's pull-down
+     - 1/0.5
+     - +0.00138
+     - 11.6
+     - 0.00160
+   * - MNCLKB2A
+     - 1/0.5
+     - +0.00068
+     - 11.6
+     - 0.00079
+   * - MPK2A and MPK2B, the keeper's pFETs
+     - 2/0.5
+     - -0.00052, -0.00042
+     - 12.0
+     - 0.00063, 0.00050
+   * - MPCLK2A, MNCLK2B, MPCLKB2B
+     - 2/0.5, 2/0.5, 6/0.5
+     - -0.00043, -0.00060, +0.00076
+     - 12.0, 8.2, 6.9
+     - 0.00052, 0.00049, 0.00052
+   * - the other nine
+     - 
+     - under 0.0004 each
+     - 
+     - 0.00050 together
+
+The root of the sum of squares is 0.00267, against 0.0037 over the samples;
+the rest comes from ``pump_osc`` and the doublers, which were not shifted. The
+last stage carries two thirds of the variance: a weaker pull-up of the rising
+plate or a faster pull-down of the falling one lowers the crossing.
+
+The plate stage is therefore drawn at L = 1 um, where the two devices that
+dominate have 2.8 and 4 times the gate area. Its pull-down is a 1/1 and a
+0.42/1 nFET side by side and its pull-up a 4/1 pFET, which also lifts the
+crossing. Every variant tried was run on the extracted cells with
+``osc_cross`` over the 24 samples and ``doubler`` at the six corners.
+
+.. list-table:: Plate stages tried
+   :header-rows: 1
+
+   * - plate stage and keepers
+     - lowest higher plate over 24 samples at ff_3v6
+     - charge per edge at 3.0 V, tt / ss / ff (pC)
+     - forward bias in regulation, largest (V)
+   * - nFET 1/0.5, pFET 2/0.5 (before)
+     - 0.3969 to 0.4120
+     - 0.0632 / 0.0931 / 0.0391
+     - 0.178
+   * - nFET 0.42/0.5
+     - 0.6294 to 0.6385
+     - 0.0264 / 0.0581 / -0.0089
+     - 0.201
+   * - a keeper pair on the second stages, as on the first
+     - 0.4249 to 0.4378
+     - 0.0626 / 0.0931 / 0.0363
+     - 0.176
+   * - the same with 0.42/0.5 and 1/0.5 devices
+     - 0.4056 to 0.4189
+     - 0.0620 / 0.0921 / 0.0369
+     - 0.173
+   * - nFET 2/1, pFET 4/1
+     - 0.3229 to 0.3311
+     - 0.0718 / 0.1008 / 0.0491
+     - 0.172
+   * - the same, and the first stages and keepers at 2/1 and 4/1
+     - 0.2810 to 0.2883
+     - 0.0646 / 0.0922 / 0.0393
+     - 0.173
+   * - nFET 2/1, pFET 4/1 and 1/1
+     - 0.3713 to 0.3806
+     - 0.0793 / 0.1084 / 0.0555
+     - 0.218
+   * - nFET 2/1, pFET 4/1 and 2/1
+     - 0.4129 to 0.4224
+     - 0.0837 / 0.1132 / 0.0595
+     - 0.253
+   * - nFET 1/1 and 0.42/1, pFET 4/1 (drawn)
+     - 0.4214 to 0.4313
+     - 0.0683 / 0.0967 / 0.0440
+     - 0.177
+   * - nFET 1/1, pFET 4/1
+     - 0.5524 to 0.5596
+     - 0.0524 / 0.0834 / 0.0242
+     - 0.189
+
+A higher crossing costs charge at 3.0 V, since a rising plate that leads
+spends its edge while the flying node's restore nFET is still on, and a
+stronger pull-up raises the forward bias. The keepers on the second stages
+lifted the crossing but cut the charge at ff_3v0 by 6% to 7%. At L = 1 um the
+same crossing comes with more charge at 3.0 V, and the drawn stage holds the
+row over the samples with 0.021 to spare (sigma 0.0025), raises the charge per
+edge at every 3.0 V corner, and keeps the forward bias in regulation where
+it was. From VPP = VDD it reaches 0.46 to 0.64 V, against 0.45 to 0.62 V
+before.
+
+.. list-table:: Before and after, extracted
+   :header-rows: 1
+
+   * - corner
+     - higher plate, lowest (of VDD)
+     - step per edge (mV)
+     - charge per edge (pC)
+     - last edge after PUMP_ON (ns)
+   * - tt_3v0
+     - 0.424 / 0.447
+     - 3.77 / 3.96
+     - 0.0632 / 0.0683
+     - 3.51 / 3.73
+   * - tt_3v6
+     - 0.407 / 0.454
+     - 22.21 / 22.68
+     - 0.386 / 0.392
+     - 2.27 / 2.42
+   * - ss_3v0
+     - 0.423 / 0.451
+     - 5.43 / 5.60
+     - 0.0931 / 0.0967
+     - 3.41 / 3.69
+   * - ss_3v6
+     - 0.420 / 0.473
+     - 25.82 / 26.28
+     - 0.434 / 0.442
+     - 3.33 / 3.53
+   * - ff_3v0
+     - 0.429 / 0.444
+     - 2.34 / 2.58
+     - 0.0391 / 0.0440
+     - 2.41 / 2.56
+   * - ff_3v6
+     - 0.403 / 0.427
+     - 18.90 / 19.31
+     - 0.331 / 0.337
+     - 1.58 / 1.67
+
+The plates' figures and the last edge are from ``signoff sim
+signoff/posboost.toml osc``, the steps and charges from ``signoff sim
+signoff/posboost.toml doubler``: before, at commit c246d56 and on the files of
+commit f281f6a, where ``pump_clk`` was the same; after, at commit 1e5cefe. The step at 3.6 V grew by 2%, about 0.5 mV an edge, where a smaller
+one would have helped the ripple; no variant that lowered it kept the charge at
+3.0 V. The stop takes about 0.1 to 0.3 ns longer, because the plate stage is
+slower.
+
 Start-up
 --------
 
-From VPP = VDD the forward bias reaches 0.45 to 0.62 V, against the 0.3 V
+From VPP = VDD the forward bias reached 0.45 to 0.62 V with the first plate
+stage, and reaches 0.46 to 0.64 V with the present one, against the 0.3 V
 bound of ``pump_fwd_bias_start``, which stays pending. Two things add up. The
 first edge of each doubler starts from the operating point of a pump at rest,
 with both flying nodes near 3.3 V at 3.6 V and the well at VPP, and gives the

@@ -353,6 +353,14 @@ three quarters of it. At 3.6 V an edge comes every 5 to 7 ns, and the
 comparator's delay of 22 to 33 ns on VPP's slew lets four or five of them
 follow the crossing.
 
+The stop. Of the 5 ns that ``pump_reg_loop_delay`` allows at ff_3v6, the
+oscillator and the plate drivers take the time from PUMP_ON's fall to the last
+plate edge: 1.67 ns at the corner, but 1.47 to 2.83 ns over 24 mismatch
+samples there (sigma 0.48 ns; ``signoff sim signoff/posboost.toml osc --corner
+ff_3v6 --samples 24`` at commit 1e5cefe, and 1.37 to 2.73 ns with the former
+plate stage). The comparator and the gate would therefore have 2.2 ns, not
+3.3 ns, which widens the gap to the 20 ns that they take.
+
 The delay. The comparator's delay on a ramp is set by the pair's difference
 current charging XA: after the tap passes the trip, XA falls by
 Gm s t^2 / (2 C), with Gm the pair's transconductance into XA (half that of
