@@ -226,7 +226,7 @@ commit 9968581, with the samples at tt_3v6 added) and for the finger rows:
      - 5.058 to 5.182, sigma 0.028
      - 4.948 to 5.107, sigma 0.033
      - 4.967 to 5.120, sigma 0.033
-     - at most 5.3368
+     - at most 5.3358
    * - lower trip (V)
      - 5.016 to 5.147, sigma 0.030
      - 5.010 to 5.144, sigma 0.030
@@ -238,7 +238,7 @@ commit 9968581, with the samples at tt_3v6 added) and for the finger rows:
      - 4.1 to 103.3, sigma 23.1
      - 3.36 to 3.75, sigma 0.09
      - 3.50 to 3.85, sigma 0.08
-     - at most 74.4
+     - at most 73.4
    * - comparator (uA)
      - 3.13 to 3.86
      - 3.22 to 3.99
@@ -268,10 +268,11 @@ The bounds of the rows take each term at its worst corner (the comments in
 ``signoff/posboost.toml``): one word-line droop of 12.4 mV, a rise of the
 extracted ``wl_drive`` (``doc/wl_driver.rst``); the lag at the crossing of
 8.7 mV, ``reg_loop``'s VPP at the crossing less the upper trip at ff_3v6; two
-edges of 25.82 mV (the largest ``step_per_edge_mv``, ss_3v6); and the edge dip
-of 2.89 mV (the largest ``edge_dip_mv``, tt_3v0). The trip and hysteresis
-bounds were 4.806 V, 5.345 V and 89.5 mV before the lag and the measured droop
-were taken in.
+edges of 26.28 mV (the largest ``step_per_edge_mv``, ss_3v6, with the plate
+stage of ``doc/pump_clk.rst``); and the edge dip of 2.89 mV (the largest
+``edge_dip_mv``, tt_3v0, before that plate stage, which brought it to
+2.43 mV). The trip and hysteresis bounds were 4.806 V, 5.345 V and 89.5 mV
+before the lag, the measured droop and the present step were taken in.
 
 Loop
 ----
