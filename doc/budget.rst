@@ -152,14 +152,14 @@ more.
 Projected total
 ---------------
 
-The pump benches take about 12 CPU-minutes in ``signoff run``, ``reg_trip``
-and ``reg_loop`` 6.2 of them, and ``wl_drive`` about 11, and pytest runs each
-once more at one corner. A clean clone's ``.ci/run`` at commit 33ecac5 took
-8 min 37 s and 33 min 46 s of user time on the 8-core machine; its pytest
-took 4 min 30 s and signoff's spec checks 220 s. On 2 cores CI therefore
-needs about 18 to 21 minutes, under the 50 minute mark. At commit 5a10b89,
-before the four bursts and the samples at tt_3v6, it took 8 min 23 s and
-31 min of user time.
+The pump benches take about 15 CPU-minutes in ``signoff run``: ``reg_trip``
+and ``reg_loop`` 6.2 of them and ``osc_cross`` 3.1. ``wl_drive`` takes about
+11, and pytest runs each bench once more at one corner. A clean clone's
+``.ci/run`` at commit 2bc42db took 9 min 58 s and 41 min 17 s of user time on
+the 8-core machine; its pytest took 4 min 49 s and signoff's spec checks
+279 s. On 2 cores CI therefore needs about 21 to 25 minutes, under the
+50 minute mark. At commit 5a10b89, before the four bursts, the samples at
+tt_3v6 and ``osc_cross``, it took 8 min 23 s and 31 min of user time.
 
 Hand analysis
 -------------
