@@ -1,10 +1,8 @@
 """osc_cross's lowest value of the higher bottom plate of either doubler, over the crossings of steady
-running from START, as a fraction of the supply. A run without a crossing of each pair after START
-stops the script."""
+running from START, as a fraction of the supply. A pair that crosses fewer than CROSSINGS times after
+START stops the script."""
 
 import sys
-
-import numpy as np
 
 from osc import pair_low
 from waves import crossings, load

@@ -136,7 +136,6 @@ def test_garbled_trip_file_fails(tmp_path):
     assert result.returncode != 0
 
 
-
 def test_repeated_time_is_read_once(tmp_path):
     waves = ramp_waves()
     waves = {name: np.insert(values, 1000, values[1000]) for name, values in waves.items()}
