@@ -142,10 +142,10 @@ def check(ports, devices, labels=(), capacitors=(), instances=(), cells=None):
                 raise ValueError(f"{device.name}: {field} {net!r} is not a net name")
         check_bin(device.device, device.w, device.l, device.nf)
         checked.append(device)
-    if not checked:
-        raise ValueError("devices: none given")
     capacitors = _capacitors(capacitors)
     instances = _instances(instances, cells or {})
+    if not checked and not capacitors and not instances:
+        raise ValueError("devices: none given")
     names = ([device.name for device in checked] + [capacitor.name for capacitor in capacitors]
              + [instance.name for instance in instances])
     repeated = sorted({name for name in names if names.count(name) > 1})
@@ -210,9 +210,26 @@ def _siblings(folder, entries):
             raise ValueError(f"{entry[0]}: {cell} cannot hold an instance of itself")
         if isinstance(cell, str) and NAME.match(cell) and cell not in cells:
             sibling = pathlib.Path(folder).resolve().parent / cell
-            if (sibling / "devices.py").exists():
-                cells[cell] = load(sibling)[0]
+            if (sibling / "devices.py").exists() or (sibling / f"{cell}.sym").exists():
+                cells[cell] = ports(sibling)
     return cells
+
+
+SYMBOL_PIN = re.compile(r"B 5 \S+ \S+ \S+ \S+ \{.*?\bname=(\w+)")
+
+
+def ports(folder):
+    """The ports of a cell in order: PORTS of its device list, or else the pins of its drawn symbol."""
+    folder = pathlib.Path(folder).resolve()
+    if (folder / "devices.py").exists():
+        return load(folder)[0]
+    path = folder / f"{folder.name}.sym"
+    if not path.exists():
+        raise FileNotFoundError(f"{folder} has neither devices.py nor {path.name}")
+    names = [found.group(1) for found in map(SYMBOL_PIN.match, path.read_text().splitlines()) if found]
+    if not names:
+        raise ValueError(f"{path} has no pins")
+    return _names("ports", names)
 
 
 def instances(folder):

@@ -5,7 +5,7 @@ import pathlib
 import re
 import sys
 
-from .devices import MIM, check, instances as read_instances, load
+from .devices import MIM, check, instances as read_instances, load, ports as cell_ports
 
 VERSION = "v {xschem version=3.4.7 file_version=1.2}"
 LIBRARY = pathlib.Path("sky130A", "libs.tech", "xschem")
@@ -153,7 +153,7 @@ def write(folder):
     name = folder.resolve().name
     ports, devices, labels, capacitors = load(folder)
     instances = read_instances(folder)
-    cells = {instance.cell: load(folder.resolve().parent / instance.cell)[0] for instance in instances}
+    cells = {instance.cell: cell_ports(folder.resolve().parent / instance.cell) for instance in instances}
     source = f"cells/{name}/devices.py"
     target = folder / f"{name}.sch"
     target.write_text(text(name, ports, devices, labels, source=source, capacitors=capacitors,
@@ -162,9 +162,29 @@ def write(folder):
     return target
 
 
+PIN = re.compile(r"C \{(?:iopin|ipin|opin)\.sym\}.*?\blab=(\w+) sim_pinnumber=(\d+)")
+
+
+def write_symbol(folder):
+    """Write folder/NAME.sym for a drawn folder/NAME.sch, its ports in the order of their pin numbers."""
+    folder = pathlib.Path(folder)
+    name = folder.resolve().name
+    found = [PIN.match(line) for line in (folder / f"{name}.sch").read_text().splitlines()]
+    pins = sorted((int(match.group(2)), match.group(1)) for match in found if match)
+    numbers = [number for number, _ in pins]
+    if not pins or numbers != list(range(1, len(pins) + 1)):
+        raise ValueError(f"{folder / name}.sch: pin numbers {numbers} are not 1 to {len(pins)}")
+    target = folder / f"{name}.sym"
+    target.write_text(symbol(name, [port for _, port in pins], f"cells/{name}/{name}.sch"))
+    return target
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "--symbol":
+        print(write_symbol(argv[2]))
+        return
     if len(argv) != 2:
-        raise SystemExit("usage: python -m posboost.schematic cells/NAME")
+        raise SystemExit("usage: python -m posboost.schematic cells/NAME, or --symbol cells/NAME for a drawn schematic")
     print(write(argv[1]))
 
 

@@ -4,10 +4,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from posboost.devices import check, instances, inverter, load
+from posboost.devices import check, instances, inverter, load, ports as cell_ports
 from posboost.primitives.route import check_pitch
 from posboost.primitives.rows import RISER_PITCH, block, tracked
-from posboost.schematic import symbol, text
+from posboost.schematic import symbol, text, write_symbol
 from posboost.tech import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -182,12 +182,12 @@ def test_schematic_puts_the_top_plate_on_c0():
     assert labels[(x, y + 30)] == "T"
 
 
-@pytest.mark.parametrize("cell", ["pump_reg", "pump_osc", "pump_clk", "wl_driver", "wl_drivers"])
+@pytest.mark.parametrize("cell", ["pump_reg", "pump_osc", "pump_clk", "wl_driver", "wl_drivers", "vpp_pump"])
 def test_committed_cell_schematics_are_current(cell):
     folder = ROOT / "cells" / cell
     ports, devices, labels, capacitors = load(folder)
     found = [tuple(entry) for entry in instances(folder)]
-    cells = {entry[1]: load(ROOT / "cells" / entry[1])[0] for entry in found}
+    cells = {entry[1]: cell_ports(ROOT / "cells" / entry[1]) for entry in found}
     assert (folder / f"{cell}.sch").read_text() == text(cell, ports, devices, labels, capacitors=capacitors,
                                                         instances=found, cells=cells)
     assert (folder / f"{cell}.sym").read_text() == symbol(cell, ports)
@@ -272,6 +272,49 @@ def test_instances_read_beside_the_cell(tmp_path):
         (tmp_path / name / "devices.py").write_text(text)
     assert instances(tmp_path / "pair") == [("X1", "inv", ("VSS", "A", "Y"))]
     assert load(tmp_path / "pair")[0] == ["VSS", "A", "Z"]
+
+
+def test_cell_of_instances_alone_is_accepted():
+    check("VDD VSS A W", [], instances=[("X1", "inv", "VDD VSS A Y"), ("X2", "inv", "VDD VSS Y W")],
+          cells=INSTANCE_PORTS)
+
+
+def test_cell_with_nothing_in_it_is_refused():
+    with pytest.raises(ValueError, match="none given"):
+        check("VDD VSS A W", [], cells=INSTANCE_PORTS)
+
+
+def test_drawn_sibling_gives_its_ports_from_its_symbol(tmp_path):
+    (tmp_path / "drawn").mkdir()
+    (tmp_path / "drawn" / "drawn.sch").write_text(
+        "C {iopin.sym} 100 -760 0 0 {name=p2 lab=A sim_pinnumber=2}\n"
+        "C {iopin.sym} 100 -800 0 0 {name=p1 lab=VSS sim_pinnumber=1}\n")
+    write_symbol(tmp_path / "drawn")
+    assert cell_ports(tmp_path / "drawn") == ["VSS", "A"]
+    (tmp_path / "top").mkdir()
+    (tmp_path / "top" / "devices.py").write_text('PORTS = "VSS B"\nDEVICES = []\nINSTANCES = [("X1", "drawn", "VSS B")]\n')
+    assert load(tmp_path / "top")[0] == ["VSS", "B"]
+
+
+def test_drawn_schematic_with_a_gap_in_its_pin_numbers_is_refused(tmp_path):
+    (tmp_path / "drawn").mkdir()
+    (tmp_path / "drawn" / "drawn.sch").write_text("C {iopin.sym} 100 -760 0 0 {name=p2 lab=A sim_pinnumber=3}\n"
+                                                  "C {iopin.sym} 100 -800 0 0 {name=p1 lab=VSS sim_pinnumber=1}\n")
+    with pytest.raises(ValueError, match="are not 1 to 2"):
+        write_symbol(tmp_path / "drawn")
+
+
+def test_sibling_without_device_list_or_symbol_is_refused(tmp_path):
+    (tmp_path / "bare").mkdir()
+    with pytest.raises(FileNotFoundError, match="neither devices.py nor bare.sym"):
+        cell_ports(tmp_path / "bare")
+
+
+def test_committed_doubler_symbol_is_current():
+    folder = ROOT / "cells" / "pump_doubler"
+    before = (folder / "pump_doubler.sym").read_text()
+    assert cell_ports(folder) == ["VDD", "VSS", "VPP", "CLK", "CLKB"]
+    assert before == symbol("pump_doubler", cell_ports(folder), "cells/pump_doubler/pump_doubler.sch")
 
 
 def test_port_on_an_instance_alone_is_accepted():
