@@ -32,6 +32,9 @@ build/netlist/%.spice: cells/$$*/$$*.sch xschemrc
 # xschem writes the rows' subcircuit into the block's netlist
 build/netlist/wl_drivers.spice: cells/wl_driver/wl_driver.sch cells/wl_driver/wl_driver.sym
 
+# and vpp_pump's holds every sub-cell's
+build/netlist/vpp_pump.spice: $(wildcard cells/pump_*/pump_*.sch cells/pump_*/pump_*.sym cells/wl_driver*/wl_driver*.sch cells/wl_driver*/wl_driver*.sym)
+
 # the page is written at the commit it names, so commit the sources first
 hand:
 	$(PYTHON) -m posboost.analysis.report doc/hand_analysis.rst build/hand/runs
