@@ -7,8 +7,9 @@ NETLISTS := $(addprefix build/netlist/,$(notdir $(SCHEMATICS:.sch=.spice)))
 LAYOUTS := $(wildcard cells/*/layout.py)
 DEVICELISTS := $(wildcard cells/*/devices.py)
 PYFILES := $(shell find posboost -name '*.py')
+BLOCKS := vpp_pump
 
-.PHONY: all install gds netlists hand hand-check test pytest signoff clean
+.PHONY: all install gds netlists hand hand-check check-rings test pytest signoff clean
 
 all: install gds netlists
 
@@ -44,10 +45,11 @@ hand-check:
 	rm -rf build/hand
 	$(PYTHON) -m posboost.analysis.report build/hand/hand_analysis.rst build/hand/runs
 
-# pending is printed whatever the verdict, and the target fails if pytest, the hand analysis or signoff did
+# pending is printed whatever the verdict, and the target fails if pytest, the ring check, the hand analysis or signoff did
 test:
 	status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory check-rings || status=1; \
 	$(MAKE) --no-print-directory hand-check || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "open items (signoff/pending):"; \
@@ -56,6 +58,9 @@ test:
 
 pytest:
 	$(PYTHON) -m pytest -q
+
+check-rings: gds
+	$(PYTHON) -m posboost.checks.rings $(BLOCKS:%=build/gds/%.gds)
 
 signoff:
 	$(SIGNOFF) run signoff/posboost.toml

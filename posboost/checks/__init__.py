@@ -1,0 +1,1 @@
+"""Checks that read the built GDS files."""
