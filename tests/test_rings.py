@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -213,3 +214,26 @@ def test_block_without_thick_oxide_gate_fails(tmp_path):
     layout.clear_layer(index(layout, "hvi"))
     with pytest.raises(RingFault, match="no thick-oxide gate"):
         check(write(layout, tmp_path))
+
+
+def build_block(root, folder):
+    """Build vpp_pump's GDS from the sources under root into folder; returns its path."""
+    subprocess.run([sys.executable, "-m", "posboost.build", str(folder), "vpp_pump"], cwd=root, check=True,
+                   capture_output=True, env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(root)})
+    return folder / "vpp_pump.gds"
+
+
+def test_the_landed_block_passes(tmp_path):
+    assert check(build_block(ROOT, tmp_path)).startswith("pass (")
+
+
+def test_guard_ring_removed_fails_on_a_patched_copy(tmp_path):
+    copy = tmp_path / "copy"
+    copy.mkdir()
+    for folder in ("posboost", "cells"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "guard_ring_removed.patch"
+    assert patch.read_text().startswith("deliberate test bug")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    with pytest.raises(RingFault, match="no closed p-tap ring"):
+        check(build_block(copy, tmp_path / "gds"))
