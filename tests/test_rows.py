@@ -159,6 +159,13 @@ def test_capacitors_are_checked():
     assert capacitors[0].top == "VPP"
 
 
+def test_capacitors_alone_are_accepted():
+    _, devices, _, capacitors = check("VPP VSS", [], capacitors=[("C1", 10, 10, "VPP", "VSS")])
+    assert devices == [] and len(capacitors) == 1
+    with pytest.raises(ValueError, match="none given"):
+        check("VPP VSS", [])
+
+
 @pytest.mark.parametrize("capacitor, message", [
     (("CD1", 0.5, 15, "VPP", "T"), "side of at least 1 um"),
     (("CD1", 15, 15, "T", "T"), "both plates"),
