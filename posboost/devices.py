@@ -143,8 +143,6 @@ def check(ports, devices, labels=(), capacitors=(), instances=(), cells=None):
         check_bin(device.device, device.w, device.l, device.nf)
         checked.append(device)
     capacitors = _capacitors(capacitors)
-    if not checked and not capacitors:
-        raise ValueError("devices: none given")
     instances = _instances(instances, cells or {})
     if not checked and not capacitors and not instances:
         raise ValueError("devices: none given")
