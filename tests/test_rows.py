@@ -189,7 +189,7 @@ def test_schematic_puts_the_top_plate_on_c0():
     assert labels[(x, y + 30)] == "T"
 
 
-@pytest.mark.parametrize("cell", ["pump_reg", "pump_osc", "pump_clk", "wl_driver", "wl_drivers", "vpp_pump"])
+@pytest.mark.parametrize("cell", ["pump_reg", "pump_decap", "pump_osc", "pump_clk", "wl_driver", "wl_drivers", "vpp_pump"])
 def test_committed_cell_schematics_are_current(cell):
     folder = ROOT / "cells" / cell
     ports, devices, labels, capacitors = load(folder)
