@@ -296,12 +296,10 @@ def build(layout):
     exit_drop(router, x2, "CLK", "CLK2", -1, x2.box.left - GAP_COLUMN)
     exit_drop(router, x2, "CLKB", "CLKB2", 1, x2.box.right + GAP_COLUMN)
     exit_drop(router, x2, "VDD", "VDD", 1, x2.box.right + 2 * GAP_COLUMN)
-    # the top plate's pin, out to the right of the capacitor on metal4 at its own height and down to the trunk
+    # the top plate's metal4 bar down the capacitor's right edge, straight down to the trunk
     plate = decap.terminal("VPP", "met4")
-    x = grid(decap.box.right + GAP_COLUMN)
-    y = grid(plate.center().y)
-    router.draw4(db.Box(plate.left, y - POWER // 2, x + POWER // 2, y + POWER // 2), "VPP")
-    router.draw4(db.Box(x - POWER // 2, router.trunk_y["VPP"] - POWER // 2, x + POWER // 2, y + POWER // 2), "VPP")
+    x = grid(plate.center().x)
+    router.draw4(db.Box(x - POWER // 2, router.trunk_y["VPP"] - POWER // 2, x + POWER // 2, plate.bottom + POWER), "VPP")
     router.via(x, router.trunk_y["VPP"], POWER, "VPP")
     router.reach.setdefault("VPP", []).append(x)
     router.trunks(3, spines)
