@@ -149,6 +149,43 @@ files of commit db33546, with pytest running beside them for part of the
 time. The six corners take 10.6 CPU-minutes and the pytest run about 1.5
 more.
 
+Start-up
+--------
+
+``pump_start`` is one transient of 7 us of the whole ``vpp_pump``, from
+VDD = 0 through a ramp of 1 us. The oscillator runs until VPP first reaches the
+upper trip, and at the 3.0 V corners in two short bursts after that. Its rows
+(``startup_time`` and ``pump_start_fwd_bias``) make ``signoff run`` run it at
+the six corners once ``vpp_pump`` is one of signoff's cells. Until then
+signoff cannot run it, and the times below are from plain ngspice on the
+schematic netlist ``build/netlist/vpp_pump.spice``, with the kit's corner
+sections written as signoff writes them and a 15.9 pF MIM of 89 x 89 um
+standing in for ``pump_decap``, which is not drawn yet.
+
+.. list-table:: CPU time per corner on the schematic, in seconds
+   :header-rows: 1
+   :widths: 50 50
+
+   * - corner
+     - user time
+   * - tt_3v0
+     - 51.5
+   * - tt_3v6
+     - 44.5
+   * - ss_3v0
+     - 53.1
+   * - ss_3v6
+     - 42.9
+   * - ff_3v0
+     - 53.2
+   * - ff_3v6
+     - 45.1
+
+The times are the user time of ngspice under ``/usr/bin/time``, three corners
+side by side, on the files of commit 68e7982. The six corners take about
+4.8 CPU-minutes, which adds about 2.5 minutes on 2 cores to the total below.
+The extracted run will replace these figures.
+
 Projected total
 ---------------
 
