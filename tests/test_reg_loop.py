@@ -1,5 +1,6 @@
-"""The regulator loop on extracted netlists against hand sums: the burst's ripple against its terms, and the
-comparator's delay against the input pair's current integrated on XA."""
+"""The regulator loop on extracted netlists against hand sums: the burst's ripple against its terms, the
+comparator's delay against the input pair's current integrated on XA, and the divider's tap against VPP / 4
+while VPP moves faster than the legs can follow."""
 
 import math
 import sys
@@ -26,6 +27,12 @@ PAIR_W, PAIR_L = 2, 0.9          # one finger of the input pair, cells/pump_reg/
 FINGERS = 4                      # fingers on each side
 VREF = 1.275
 PROBE_FREQUENCY = 1e7
+
+# the tap over VPP at frequencies where the divider's capacitors alone set it; four equal 15 um capacitors
+# gave 0.222 and 0.216 at tt, and the smaller lowest one 0.251 and 0.254 (cells/pump_reg/devices.py)
+DIVIDER_FREQUENCIES = (1e6, 1e7)
+DIVIDER_RATIO = 0.25
+DIVIDER_TOLERANCE = 0.04
 
 LOOP_SAMPLE = ("reg_loop tt_3v6: bursts=4, edges_after_trip=5, loop_delay_ns=26.822, burst_pp_v={pp}, "
                "vpp_peak_v=5.2024, vpp_at_crossing_v=5.0753, pp_edges={edges}, pp_start_delay_ns=86.768, "
@@ -106,6 +113,30 @@ def delay_misses(trip_output, transconductance, capacitance):
     return []
 
 
+def divider_ratios(corner, folder, cells):
+    """|tap / VPP| of the extracted pump_reg at each of DIVIDER_FREQUENCIES, VPP at 5.1 V."""
+    (Path(folder) / "cells.spice").write_text(cells)
+    low, high = DIVIDER_FREQUENCIES
+    body = "\n".join([".include cells.spice", f"vdd vdd 0 {corner.vdd}", "vss vss 0 0", f"vref vref 0 {VREF}",
+                      f"ven en 0 {corner.vdd}", "vvpp vpp 0 dc 5.1 ac 1",
+                      "xdut vdd vss vpp vref en pump_on pump_reg", ".save v(xdut.tap)",
+                      f".ac dec 1 {low:g} {high:g}"])
+    plots = ngspice.run(ngspice.deck(f"divider at {corner.name}", body, corner), folder, "divider")
+    return [abs(value) for value in ngspice.vector(plots, "AC Analysis", "v(xdut.tap)")]
+
+
+def divider_misses(ratios):
+    """The tap's ratio at each frequency against 1/4, within DIVIDER_TOLERANCE of it."""
+    if len(ratios) != len(DIVIDER_FREQUENCIES):
+        return [f"{len(ratios)} ratios for {len(DIVIDER_FREQUENCIES)} frequencies"]
+    wrong = []
+    for frequency, ratio in zip(DIVIDER_FREQUENCIES, ratios):
+        if not (math.isfinite(ratio) and abs(ratio / DIVIDER_RATIO - 1) <= DIVIDER_TOLERANCE):
+            wrong.append(f"the tap is {ratio:.4f} of VPP at {frequency:g} Hz, not within "
+                         f"{DIVIDER_TOLERANCE:.0%} of {DIVIDER_RATIO}")
+    return wrong
+
+
 def corner_named(name):
     return {entry.name: entry for entry in kit.corners()}[name]
 
@@ -117,8 +148,13 @@ def test_burst_ripple_matches_its_terms():
     assert not wrong, "\n".join(wrong) + "\n" + loop
 
 
-def test_comparator_delay_matches_hand(tmp_path):
-    output = simulate("reg_trip", DELAY_CORNER, LAYOUT)
+@pytest.fixture(scope="module")
+def trip_output():
+    return simulate("reg_trip", DELAY_CORNER, LAYOUT)
+
+
+def test_comparator_delay_matches_hand(tmp_path, trip_output):
+    output = trip_output
     found = figures(output, "reg_trip", DELAY_CORNER)
     cells = (TRIP_RUN / DELAY_CORNER / "cells.spice").read_text()
     corner = corner_named(DELAY_CORNER)
@@ -126,6 +162,25 @@ def test_comparator_delay_matches_hand(tmp_path):
     gm, _ = pair_gm(corner, tmp_path, bias["tap"], bias["cs"], bias["xa"])
     wrong = delay_misses(output, FINGERS * gm / 2, capacitance)
     assert not wrong, "\n".join(wrong) + "\n" + output
+
+
+def test_divider_follows_vpp_at_speed(tmp_path, trip_output):
+    cells = (TRIP_RUN / DELAY_CORNER / "cells.spice").read_text()
+    ratios = divider_ratios(corner_named(DELAY_CORNER), tmp_path, cells)
+    wrong = divider_misses(ratios)
+    assert not wrong, "\n".join(wrong)
+
+
+@pytest.mark.parametrize("ratios, fails", [
+    ((0.2511, 0.2536), False),
+    ((0.5, 0.5), True),               # twice the hand ratio
+    ((0.1255, 0.2536), True),         # half of it at one frequency
+    ((0.2221, 0.2156), True),         # four equal capacitors
+    ((0.2511,), True),                # a frequency missing
+    ((float("nan"), 0.2536), True),   # a ratio that is not a number
+])
+def test_divider_cases(ratios, fails):
+    assert bool(divider_misses(list(ratios))) == fails
 
 
 def loop_sample(pp=0.16, edges=6, droop=13.136, cross=5.0753):

@@ -12,12 +12,19 @@ PORTS = "VDD VSS VPP VREF EN PUMP_ON"
 # equal MIM across each leg; the top plate sits on the upper node, so the bottom plate's substrate
 # capacitance loads the lower one
 LEG = (2, 10, 1)
-MIM_SIDE = 15
 NODES = ("VPP", "N2", "N3", "TAP", "VSS")
 DIVIDER = [(f"MD{index}", PFET, *LEG, lower, lower, upper, upper)
            for index, (upper, lower) in enumerate(zip(NODES, NODES[1:]), 1)]
-CAPACITORS = [(f"CD{index}", MIM_SIDE, MIM_SIDE, upper, lower)
-              for index, (upper, lower) in enumerate(zip(NODES, NODES[1:]), 1)]
+# the lowest capacitor is smaller by about the tap's own capacitance to ground (the comparator's pair, the
+# wiring and the lowest leg's well), so that the capacitors hold the tap at VPP / 4 while VPP ramps faster
+# than the legs can follow. With four of 15 um, an AC run of the extracted cell at tt gave a tap of
+# 0.222 and 0.216 of VPP at 1 and 10 MHz, and VPP overshot to 5.47 V in pump_start at ff_3v6; with the
+# lowest at 13 um, 0.251 and 0.254 (doc/pump_reg.rst, The divider at speed)
+MIM_SIDE = 15
+TAP_SIDE = 13
+SIDES = (MIM_SIDE, MIM_SIDE, MIM_SIDE, TAP_SIDE)
+CAPACITORS = [(f"CD{index}", side, side, upper, lower)
+              for index, (side, upper, lower) in enumerate(zip(SIDES, NODES, NODES[1:]), 1)]
 
 # comparator: three tail sources with their gates on VREF, an nfet_03v3_nvt pair of four fingers a side
 # about the shared source (A A B B B B A A between dummies), and on each side one diode-connected and one

@@ -193,18 +193,19 @@ def build(layout):
     legs = [device for device in devices if device.well]
     stage, ends = comparator(layout, [device for device in devices if not device.well])
 
-    # one drawn leg and one drawn capacitor, so that the four legs are alike
+    # one drawn leg, so that the four legs are alike, and one drawn capacitor for each size
     if len({(device.device, device.w, device.l, device.nf) for device in legs}) != 1:
         raise ValueError("pump_reg: the divider's legs differ in size")
-    if len({(capacitor.w, capacitor.l) for capacitor in capacitors}) != 1:
-        raise ValueError("pump_reg: the divider's capacitors differ in size")
     first = legs[0]
     leg = mos(layout, first.device, first.w, first.l, first.nf, name="pump_reg_leg")
-    unit = cap_mim_m3_1(layout, capacitors[0].w, capacitors[0].l, name="pump_reg_cd")
+    units = {}
+    for capacitor in capacitors:
+        size = (capacitor.w, capacitor.l)
+        if size not in units:
+            units[size] = cap_mim_m3_1(layout, *size, name=f"pump_reg_cd{len(units) or ''}")
     leg_box = body(leg.cell)
-    capm_width = unit.ports["T"][1].width()
-    _, tab = unit.ports["B"]
-    capacitor_pitch = capm_width - tab.left + RULES["capm.3"] + CAPM_GAP
+    capacitor_pitch = max(unit.ports["T"][1].width() - unit.ports["B"][1].left for unit in units.values())
+    capacitor_pitch += RULES["capm.3"] + CAPM_GAP
     leg_pitch = leg_box.width() + 2 * (WELL_MARGIN + RING_WIDTH + RULES["difftap.19"]) + WELL_SPACE
     pitch = snap_up(max(capacitor_pitch, leg_pitch))
 
@@ -231,8 +232,10 @@ def build(layout):
     drops = []           # (x, y, net): bottom plates down to their tracks
     straps = []          # (x, net): top plates down to their tracks
     for index, capacitor in enumerate(capacitors):
+        unit = units[capacitor.w, capacitor.l]
+        capm_width = unit.ports["T"][1].width()
         centre = grid(index * pitch + leg_box.width() // 2)
-        trans = db.Trans(centre - capm_width // 2, capm_bottom)
+        trans = db.Trans(grid(centre - capm_width // 2), capm_bottom)
         top.insert(db.CellInstArray(unit.cell.cell_index(), trans))
         _, capm = unit.port("T", trans)
         _, plate_tab = unit.port("B", trans)
