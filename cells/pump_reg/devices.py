@@ -8,8 +8,8 @@ from posboost.devices import NFET, NVT, PFET, inverter
 
 PORTS = "VDD VSS VPP VREF EN PUMP_ON"
 
-# divider: four equal diode-connected pFETs, each in its own n-well with its body at its source, and an
-# equal MIM across each leg; the top plate sits on the upper node, so the bottom plate's substrate
+# divider: four equal diode-connected pFETs, each in its own n-well with its body at its source, and a
+# MIM across each leg; the top plate sits on the upper node, so the bottom plate's substrate
 # capacitance loads the lower one
 LEG = (2, 10, 1)
 NODES = ("VPP", "N2", "N3", "TAP", "VSS")
