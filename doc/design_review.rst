@@ -110,9 +110,12 @@ part is named and stands in ``signoff/pending`` until it lands.
        whole refresh bursts. ``latch_offset`` is printed signed and model
        errors as magnitudes. ``read_signal_corners`` judges the extreme
        corners.
-     - The output wells' forward bias at 3.0 V is R16. The rest waits for ``dram_rd``, ``dram_wd``, ``dram_tile`` and the
-       ``write``, ``sense``, ``pump_start``, ``pump_load`` and ``pump_idle``
-       benches, and for the ``bl_wl_short`` fault (not built yet).
+     - The output wells' forward bias at 3.0 V is R16. ``pump_start`` runs
+       to 7 us and prints the run after VDD's crossing, about 6 us, when VPP
+       never enters the window or leaves it again (``doc/vpp_pump.rst``).
+       The rest waits for ``dram_rd``, ``dram_wd``, ``dram_tile`` and the
+       ``write``, ``sense``, ``pump_load`` and ``pump_idle`` benches, and
+       for the ``bl_wl_short`` fault (not built yet).
 
 Second review
 -------------
@@ -250,7 +253,9 @@ The first doubler's bench raised two more findings, R16 and R17.
        cost the 3.0 V charge (``doc/pump_clk.rst``, Start-up).
      - ``pump_fwd_bias_51`` and ``pump_fwd_bias_54``, met.
        ``pump_fwd_bias_start``, pending with its attempts in
-       ``out_of_reach``.
+       ``out_of_reach``. ``pump_start_fwd_bias`` on the whole ``vpp_pump``
+       from VDD = 0, pending: 0.57 to 0.73 V, highest during VDD's ramp
+       (``doc/vpp_pump.rst``, Start-up).
    * - R17
      - At 3.0 V the step per edge was 0.2 to 0.6 of the hand figure (2.36 mV
        at ff_3v0), from the flying node's parasitic capacitance and
@@ -351,3 +356,49 @@ regulator loop's work item four more, R25 to R28.
      - No clocked decision was built; ``reg_trip`` runs ``pump_reg`` alone,
        and only ``reg_loop`` runs the extracted oscillator.
      - ``doc/budget.rst``
+
+Pump assembly
+-------------
+
+Two findings of the reading of the pump's work items were answered when
+``vpp_pump`` was assembled, and its first bench raised one more, R32.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - finding
+     - what the design does
+     - covered by
+   * - R18
+     - ``divider_swapped`` could not fail ``vpp_load_min``, since
+       ``pump_load`` starts at 5.1 V and droops only to 4.82 to 4.93 V by
+       1.5 us.
+     - The fault names ``spec:startup_time``. From VDD = 0 the loop aims at
+       1.70 V and VPP never enters the window, so ``pump_start`` prints the
+       run after VDD's crossing, about 6 us. On the schematic at tt_3v0 VPP
+       stopped at 1.77 V and ``startup_us`` was 6.0003 (files of commit
+       68e7982).
+     - The ``divider_swapped`` entry with ``pump_start``.
+   * - R19
+     - ``guard_ring_removed`` would pass a check that asked only for some
+       ring around each gate, since every sub-cell has its own.
+     - ``posboost/checks/rings.py`` counts only the top cell's own shapes for
+       the block's p-tap ring; ``vpp_pump`` draws its ring there.
+     - ``make check-rings`` in ``make test``; ``tests/test_rings.py``, with
+       ringed sub-cells and no block ring, and the patch applied to a copy;
+       the ``guard_ring_removed`` entry.
+   * - R32
+     - The divider's tap lagged VPP / 4 by 0.1 V while VPP ramped at
+       start-up: TAP's own capacitance to ground (about 51 fF) pulled the
+       capacitors' ratio to 0.216 to 0.222 at 1 to 10 MHz. VPP ran 98 ns
+       past 5.1 V at ff_3v6 and peaked at 5.40 to 5.47 V at 3.6 V, over the
+       window, and ``startup_us`` reached 3.63 us (``pump_start``,
+       extracted, commit b3cb2e3).
+     - The divider's lowest capacitor is 13 um square, smaller than the
+       others by about TAP's capacitance: the ratio at speed is 0.248 to
+       0.262 over tt, ss and ff, and VPP peaks at 5.07 to 5.14 V
+       (``doc/pump_reg.rst``, The divider at speed).
+     - ``pump_start_peak`` (VPP at most 5.4 V) and ``startup_time``, met;
+       the ratio at 1 and 10 MHz in ``tests/test_reg_loop.py``.
