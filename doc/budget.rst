@@ -152,39 +152,51 @@ more.
 Start-up
 --------
 
-``pump_start`` is one transient of 7 us of the whole ``vpp_pump``, from
-VDD = 0 through a ramp of 1 us. The oscillator runs until VPP first reaches the
-upper trip, and at the 3.0 V corners in two short bursts after that. Its rows
-(``startup_time`` and ``pump_start_fwd_bias``) make ``signoff run`` run it at
-the six corners once ``vpp_pump`` is one of signoff's cells. Until then
-signoff cannot run it, and the times below are from plain ngspice on the
-schematic netlist ``build/netlist/vpp_pump.spice``, with the kit's corner
-sections written as signoff writes them and a 15.9 pF MIM of 89 x 89 um
-standing in for ``pump_decap``, which is not drawn yet.
+``pump_start`` is one transient of 7 us of the whole extracted ``vpp_pump``,
+from VDD = 0 through a ramp of 1 us. The oscillator runs until VPP first
+reaches the upper trip, and in two to five short bursts after that. Its rows
+(``startup_time``, ``pump_start_peak`` and ``pump_start_fwd_bias``) make
+``signoff run`` run it at the six corners, and the ``divider_swapped`` fault
+runs it once more at the six corners, where the pump stops at about 1.7 V and
+the run is short.
 
-.. list-table:: CPU time per corner on the schematic, in seconds
+.. list-table:: CPU time per corner on the extracted netlists, in seconds
    :header-rows: 1
    :widths: 50 50
 
    * - corner
      - user time
    * - tt_3v0
-     - 51.5
+     - 59.2
    * - tt_3v6
-     - 44.5
+     - 47.3
    * - ss_3v0
-     - 53.1
+     - 50.3
    * - ss_3v6
-     - 42.9
+     - 44.6
    * - ff_3v0
-     - 53.2
+     - 64.3
    * - ff_3v6
-     - 45.1
+     - 48.3
 
-The times are the user time of ngspice under ``/usr/bin/time``, three corners
-side by side, on the files of commit 68e7982. The six corners take about
-4.8 CPU-minutes, which adds about 2.5 minutes on 2 cores to the total below.
-The extracted run will replace these figures.
+The slowest corner is ff_3v0 at 64.3 s. The times are the user time of
+``signoff sim signoff/posboost.toml pump_start --corner CORNER`` under
+``/usr/bin/time``, one corner after another, at commit 229f3e4. The six
+corners take about 5.2 CPU-minutes, about 2.6 minutes on 2 cores.
+
+On the schematic (files of commit 68e7982, plain ngspice with the corner
+sections that signoff writes and a 15.9 pF MIM of 89 x 89 um in place of
+``pump_decap``) the six corners took 43 to 53 s each.
+
+Faults
+------
+
+The faults check plants each of the four faults in a copy of the project and
+rebuilds it: ``hv_diff_spacing_cut`` (drc), ``pump_strap_open`` (lvs),
+``guard_ring_removed`` (``make check-rings``) and ``divider_swapped``
+(``startup_time`` at the six corners). Together they took 68.8 s of wall time
+in ``signoff run signoff/posboost.toml`` at commit 17887f5 on the 8-core
+machine (``faults`` in ``build/signoff/posboost/report.json``).
 
 Projected total
 ---------------

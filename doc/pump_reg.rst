@@ -551,6 +551,55 @@ makes up the rest. ``tests/test_reg_loop.py`` holds the ratio at tt_3v0
 within 4% of 1/4 at 1 and 10 MHz, on the netlist of each ``reg_trip`` run.
 The divider's DC ratio is the legs' alone and does not change.
 
+The loop after the change. ``signoff run signoff/posboost.toml`` at commit
+17887f5 gave the figures below for ``reg_loop``. The lag at the crossing,
+VPP at the crossing less ``reg_trip``'s upper trip, fell from 8.7 mV to
+3.3 mV at ff_3v6, so the trip and hysteresis bounds, which take 8.7 mV, stay
+on the safe side. Over the 80 mismatch samples the trips ran from 4.981 to
+5.116 V and the hysteresis from 2.8 to 3.4 mV.
+
+.. list-table:: reg_loop, extracted, commit 17887f5
+   :header-rows: 1
+
+   * - corner
+     - edges after the crossing
+     - loop delay (ns)
+     - VPP's peak (V)
+     - burst peak-to-peak (V)
+   * - tt_3v0
+     - 10
+     - 70.9
+     - 5.093
+     - 0.069
+   * - tt_3v6
+     - 4
+     - 24.2
+     - 5.182
+     - 0.136
+   * - ss_3v0
+     - 9
+     - 77.9
+     - 5.134
+     - 0.114
+   * - ss_3v6
+     - 4
+     - 28.5
+     - 5.201
+     - 0.161
+   * - ff_3v0
+     - 12
+     - 68.6
+     - 5.073
+     - 0.046
+   * - ff_3v6
+     - 5
+     - 19.8
+     - 5.182
+     - 0.135
+
+``pump_reg_loop_ripple`` now misses only at ss_3v6, 0.161 V against 0.15 V,
+where it missed at tt_3v6 (0.159 V) and ss_3v6 (0.192 V) before.
+
 Against the hand figures
 ------------------------
 
