@@ -36,7 +36,6 @@ SPINE = 2000              # metal4 spines of VSS and VPP
 VDD_SPINE = 1600
 SPINE_GAP = 1500          # between spines, and a spine to the column
 GAP_COLUMN = 1500         # between the drops in the gaps beside the doublers
-ROW_GAP = 2000            # between cells in a row
 RING_MARGIN = 1500        # everything drawn to the block's p-tap ring
 PIN_LENGTH = 1000
 PIN_REACH = 1000          # pins stand outside the ring by this much
@@ -56,7 +55,7 @@ SUPPLIES = ("VDD", "VSS", "VPP")
 # fault: the doublers' flying nodes and wells, and the regulator's tap and comparator output
 PROBES = {"X1": ("FA", "FB", "WA", "WB"), "X2": ("FA", "FB", "WA", "WB"), "XREG": ("TAP", "CMP")}
 
-LABEL_METALS = {(68, 5): "met1", (70, 5): "met3", (71, 5): "met4"}
+LABEL_METALS = ("met1", "met3", "met4")
 
 
 def grid(value):
@@ -67,18 +66,18 @@ def terminals(cell):
     """net -> [(metal, box)]: the widest box of the merged metal under each of the cell's own labels."""
     layout = cell.layout()
     found = {}
-    for (number, datatype), metal in LABEL_METALS.items():
-        index = layout.find_layer(number, datatype)
+    for metal in LABEL_METALS:
+        index = layout.find_layer(*LAYERS[metal + ".label"])
         if index is None:
             continue
-        metal_index = layout.find_layer(*LAYERS[metal])
-        shapes = db.Region(cell.begin_shapes_rec(metal_index)).merged()
+        shapes = db.Region(cell.begin_shapes_rec(layout.find_layer(*LAYERS[metal]))).merged()
         for text in cell.shapes(index).each():
             if not text.is_text():
                 continue
             point = text.text_pos
+            probe = db.Region(db.Box(point, point).enlarged(1, 1))
             for polygon in shapes.each():
-                if polygon.inside(point) or db.Region(polygon).interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count():
+                if not db.Region(polygon).interacting(probe).is_empty():
                     pieces = [piece.bbox() for piece in polygon.decompose_trapezoids()]
                     holding = [box for box in pieces if box.enlarged(1, 1).contains(point)] or pieces
                     found.setdefault(text.text_string, []).append((metal, max(holding, key=lambda box: box.width())))
