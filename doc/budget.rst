@@ -201,14 +201,15 @@ machine (``faults`` in ``build/signoff/posboost/report.json``).
 Projected total
 ---------------
 
-The pump benches take about 15 CPU-minutes in ``signoff run``: ``reg_trip``
-and ``reg_loop`` 6.2 of them and ``osc_cross`` 3.1. ``wl_drive`` takes about
-11, and pytest runs each bench once more at one corner. A clean clone's
-``.ci/run`` at commit 2bc42db took 9 min 58 s and 41 min 17 s of user time on
-the 8-core machine; its pytest took 4 min 49 s and signoff's spec checks
-279 s. On 2 cores CI therefore needs about 21 to 25 minutes, under the
-50 minute mark. At commit 5a10b89, before the four bursts, the samples at
-tt_3v6 and ``osc_cross``, it took 8 min 23 s and 31 min of user time.
+The pump benches take about 20 CPU-minutes in ``signoff run``: ``reg_trip``
+and ``reg_loop`` 6.2 of them, ``osc_cross`` 3.1 and ``pump_start`` 5.2.
+``wl_drive`` takes about 11, and pytest runs most benches once more at one
+corner. A clean clone's ``.ci/run`` at commit 8679e91 took 15 min 41 s and
+55 min 49 s of user time on the 8-core machine, while another worker's
+simulations shared the cores; its pytest took 5 min 36 s, signoff's spec
+checks 500 s and its faults 82 s. On 2 cores CI therefore needs about 28 to
+33 minutes, under the 50 minute mark. At commit 2bc42db, before
+``vpp_pump``, it took 9 min 58 s and 41 min 17 s of user time.
 
 Hand analysis
 -------------
