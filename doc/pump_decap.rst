@@ -6,8 +6,9 @@ VSS. It is one ``mim_array`` of 90 active ``cap_mim_m3_1`` units of 9.9 x
 8.7 um (W x L) in 10 columns and 9 rows, inside a ring of 42 dummy units and
 the cell's own p-tap guard ring. The top plates (metal4) are on VPP and the
 bottom plates (metal3) on VSS, so the substrate capacitance of the bottom
-plate lands on the quiet rail. The benches still hold the ideal ``cout=16p``
-in its place.
+plate lands on the quiet rail. ``pump_start`` runs ``vpp_pump`` with this
+cell; the sub-cell benches ``doubler`` and ``reg_loop`` still hold an ideal
+``cout=16p`` in its place.
 
 .. list-table:: Ports
    :header-rows: 1

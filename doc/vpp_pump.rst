@@ -154,8 +154,8 @@ Area
 
 The block measures 300.5 x 255.0 um, 76,638 um2 (``vpp_pump.area_um2`` from
 ``signoff run`` at commit b3cb2e3), against the stretch row ``pump_area`` of
-20,000 um2. The sub-cells alone take 54,000 um2: ``wl_drivers`` 21,655,
-``pump_decap`` 17,246, ``pump_osc`` 6,967, ``pump_reg`` about 3,560,
+20,000 um2. The sub-cells alone take 54,168 um2: ``wl_drivers`` 21,655,
+``pump_decap`` 17,246, ``pump_osc`` 6,967, ``pump_reg`` 3,539 (commit 17887f5),
 ``pump_clk`` 2,967 and the two doublers 897 each. ``wl_drivers`` alone sets
 the block's height, and the channels, spines and the room right of
 ``pump_decap`` take the rest. The stretch row gates nothing and is printed as
