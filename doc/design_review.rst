@@ -254,8 +254,9 @@ The first doubler's bench raised two more findings, R16 and R17.
      - ``pump_fwd_bias_51`` and ``pump_fwd_bias_54``, met.
        ``pump_fwd_bias_start``, pending with its attempts in
        ``out_of_reach``. ``pump_start_fwd_bias`` on the whole ``vpp_pump``
-       from VDD = 0, pending: 0.57 to 0.73 V, highest during VDD's ramp
-       (``doc/vpp_pump.rst``, Start-up).
+       from VDD = 0, pending: 0.57 to 0.73 V, highest during VDD's ramp,
+       with three recorded attempts in ``out_of_reach`` (best 0.21 to 0.24 V
+       at 3.6 V and 0.35 to 0.37 V at 3.0 V; ``doc/vpp_pump.rst``, Start-up).
    * - R17
      - At 3.0 V the step per edge was 0.2 to 0.6 of the hand figure (2.36 mV
        at ff_3v0), from the flying node's parasitic capacitance and

@@ -244,9 +244,26 @@ pass its charge, as in ``doc/pump_doubler.rst``. On the schematic (files of
 commit 68e7982) the bias passed 0.3 V at VDD of 1.0 to 1.4 V and peaked with
 VDD at 2.3 to 2.8 V. The same wells reach 0.46 to 0.64 V when the doublers
 start from VPP = VDD in the ``doubler`` bench (``pump_fwd_bias_start``,
-pending with three recorded attempts), so a precharge of VPP to VDD alone
-would not bring the row under 0.3 V. Holding EN low until VDD is up, or a
-well rail at twice VDD, were not tried.
+pending with three recorded attempts).
+
+Three attempts at ``pump_start_fwd_bias``, each emulated in a copy of the
+bench on the extracted block at commit 5fb86c2 and run at the six corners,
+are recorded in ``doc/attempts/pump_start_fwd_bias_1.rst`` to ``_3.rst``:
+
+* a precharge of VPP from VDD through four diode-connected 5/0.5 nFETs:
+  0.63 to 0.92 V, worse, because VPP near VDD keeps both bulk switches of a
+  well off for longer (each is off while its flying node and VPP are within
+  a threshold of each other);
+* a power-on hold, EN low until 1.05 us: 0.65 to 0.77 V, from the first
+  edges at full VDD after the hold;
+* a 1/0.5 pFET from VDD to each well gated by VPP, a 3/0.5 bulk switch from
+  each flying node gated by the other, and 0.2 pF on each bottom plate:
+  0.21 to 0.24 V at 3.6 V, but 0.35 to 0.37 V at 3.0 V, where VPP then
+  stalled at 4.82 to 4.86 V under the upper trip and no burst followed.
+
+The row stands pending with ``out_of_reach`` naming the three records. The
+levers left are a cross-gated switch that turns off before its flying node
+starts to fall, and drive to the wells that does not need slower plates.
 
 The hand estimate. The pump's charge per edge at 5.1 V and the oscillator's
 frequency (``doc/pump_doubler.rst``, ``doc/pump_osc.rst``) against 16 pF plus
