@@ -215,21 +215,17 @@ def _siblings(folder, entries):
     return cells
 
 
-SYMBOL_PIN = re.compile(r"B 5 \S+ \S+ \S+ \S+ \{.*?\bname=(\w+)")
-
-
 def ports(folder):
     """The ports of a cell in order: PORTS of its device list, or else the pins of its drawn symbol."""
+    from .schematic import symbol_pins      # the schematic writer imports this module
+
     folder = pathlib.Path(folder).resolve()
     if (folder / "devices.py").exists():
         return load(folder)[0]
     path = folder / f"{folder.name}.sym"
     if not path.exists():
         raise FileNotFoundError(f"{folder} has neither devices.py nor {path.name}")
-    names = [found.group(1) for found in map(SYMBOL_PIN.match, path.read_text().splitlines()) if found]
-    if not names:
-        raise ValueError(f"{path} has no pins")
-    return _names("ports", names)
+    return _names("ports", list(symbol_pins(path)))
 
 
 def instances(folder):

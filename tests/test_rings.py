@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -219,7 +220,7 @@ def test_block_without_thick_oxide_gate_fails(tmp_path):
 def build_block(root, folder):
     """Build vpp_pump's GDS from the sources under root into folder; returns its path."""
     subprocess.run([sys.executable, "-m", "posboost.build", str(folder), "vpp_pump"], cwd=root, check=True,
-                   capture_output=True, env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(root)})
+                   capture_output=True, env={**os.environ, "PYTHONPATH": str(root)})
     return folder / "vpp_pump.gds"
 
 
