@@ -15,8 +15,10 @@ ROOT = Path(__file__).resolve().parents[1]
 LAYOUT = ROOT / "build" / "gds" / "pump_reg.gds"
 TRIP_RUN = ROOT / "build" / "signoff" / "posboost.sim.reg_trip" / "spec" / "reg_trip"
 
-# the ripple at the corner where the edges are typical of 3.6 V, and the delay at the typical corner
+# the ripple at the corner where the edges are typical of 3.6 V, and the delay at the typical corner; at
+# 3.6 V pump_join keeps the second doubler still, so every edge of the burst is the first doubler's
 RIPPLE_CORNER = "tt_3v6"
+RIPPLE_RUN = f"{RIPPLE_CORNER} noise=0"
 DELAY_CORNER = "tt_3v0"
 RIPPLE = 0.25
 
@@ -34,9 +36,11 @@ DIVIDER_FREQUENCIES = (1e6, 1e7)
 DIVIDER_RATIO = 0.25
 DIVIDER_TOLERANCE = 0.04
 
-LOOP_SAMPLE = ("reg_loop tt_3v6: bursts=4, edges_after_trip=5, loop_delay_ns=26.822, burst_pp_v={pp}, "
-               "vpp_peak_v=5.2024, vpp_at_crossing_v=5.0753, pp_edges={edges}, pp_start_delay_ns=86.768, "
-               "pp_start_droop_mv={droop}, pp_vpp_at_crossing_v={cross}, tap_trip_v=1.2678, tap_trip_low_v=1.2655\n")
+LOOP_SAMPLE = ("reg_loop tt_3v6 noise=0: bursts=4, edges_after_trip=3, loop_delay_ns=37.548, burst_pp_v={pp}, "
+               "vpp_peak_v=5.1397, vpp_least_v=5.0346, vpp_at_crossing_v=5.0755, pp_edges={edges}, "
+               "pp_start_delay_ns=78.171, pp_start_droop_mv={droop}, pp_vpp_at_crossing_v={cross}, "
+               "pp_pump_on_edges=2, tap_trip_v=1.2678, tap_trip_low_v=1.2655, join_static_ua=0.0003, "
+               "join_running_ua=56.769, clocks_static_ua=-0.0011, clocks_running_ua=503.26\n")
 DOUBLER_SAMPLE = "doubler tt_3v6: step_per_edge_mv={step}, edge_dip_mv={dip}, freq_mhz=41.7\n"
 TRIP_SAMPLE = ("reg_trip tt_3v0: trip_high_v=5.051, trip_low_v=5.0475, tap_high_v=1.2627, tap_low_v=1.2619, "
                "cmp_delay_ns={delay}, tap_slope_mv_ns={slope}, xa_swing_mv={swing}\n")
@@ -44,7 +48,7 @@ TRIP_SAMPLE = ("reg_trip tt_3v0: trip_high_v=5.051, trip_low_v=5.0475, tap_high_
 
 def ripple_terms(loop_output, doubler_output):
     """The burst's ripple and the terms of its hand sum, in V."""
-    loop = figures(loop_output, "reg_loop", RIPPLE_CORNER)
+    loop = figures(loop_output, "reg_loop", RIPPLE_RUN)
     pump = figures(doubler_output, "doubler", RIPPLE_CORNER)
     upper, lower = figure(loop, "tap_trip_v"), figure(loop, "tap_trip_low_v")
     terms = {
@@ -183,11 +187,13 @@ def test_divider_cases(ratios, fails):
     assert bool(divider_misses(list(ratios))) == fails
 
 
-def loop_sample(pp=0.16, edges=6, droop=13.136, cross=5.0753):
+# the figures of reg_loop and doubler at tt_3v6 on the rebuilt loop: 93.0 mV against a hand sum of 121.0 mV,
+# which counts the whole of the crossing edge
+def loop_sample(pp=0.09301, edges=4, droop=16.429, cross=5.0755):
     return LOOP_SAMPLE.format(pp=pp, edges=edges, droop=droop, cross=cross)
 
 
-def doubler_sample(step=22.2, dip=2.9):
+def doubler_sample(step=22.677, dip=0.345):
     return DOUBLER_SAMPLE.format(step=step, dip=dip)
 
 
@@ -197,16 +203,16 @@ def test_ripple_sample_agrees():
 
 @pytest.mark.parametrize("factor", [0.5, 2])
 def test_ripple_off_by_two_fails(factor):
-    assert ripple_misses(loop_sample(pp=0.16 * factor), doubler_sample())
+    assert ripple_misses(loop_sample(pp=0.09301 * factor), doubler_sample())
 
 
 def test_ripple_with_step_and_dip_swapped_fails():
-    assert ripple_misses(loop_sample(), doubler_sample(step=2.9, dip=22.2))
+    assert ripple_misses(loop_sample(), doubler_sample(step=0.345, dip=22.677))
 
 
 def test_ripple_missing_figure_fails():
     with pytest.raises(ValueError, match="pp_start_droop_mv is missing"):
-        ripple_misses(loop_sample().replace("pp_start_droop_mv=13.136, ", ""), doubler_sample())
+        ripple_misses(loop_sample().replace("pp_start_droop_mv=16.429, ", ""), doubler_sample())
 
 
 def test_ripple_garbled_figure_fails():

@@ -9,8 +9,10 @@ TRIP_FIGURES = ["hysteresis_v", "pump_on_edges", "tap_high_v", "tap_low_v", "tri
                 "cmp_delay_ns", "tap_slope_mv_ns", "xa_swing_mv"]
 FAILED_TRIP = ["hysteresis_v", "pump_on_edges", "trip_high_v", "trip_low_v", "cmp_delay_ns"]
 FAST = 177.0       # us, the fast ramp's start in benches/reg_trip.py
-LOOP_HEADER = "time v(vpp) v(xreg.tap) v(xreg.cmp) v(pump_on) v(clk1) v(clk2)"
-T1 = 13.0          # us, as in benches/reg_loop.py
+LOOP_HEADER = "time v(vpp) v(xreg.tap) v(xreg.cmp) v(pump_on) v(clk1) v(clk2) i(vjoin) i(vclk)"
+T1 = 14.5          # us, as in benches/reg_loop.py
+JOIN_STATIC, JOIN_RUNNING = 0.01e-6, 30e-6       # the supply currents that loop_waves draws, in A
+CLOCKS_STATIC, CLOCKS_RUNNING = 0.02e-6, 400e-6
 
 
 def step(time, edges, width=1e-3):
@@ -159,7 +161,8 @@ def loop_waves(bursts=(BURST,) * 4, level=1.28, low=1.27):
     its plates on CLK1 come every 5 ns from 1 ns after the start, and the tap crosses level 100.5 ns after
     the start. A burst is (plate edges after the crossing, ns from the crossing to PUMP_ON's fall, the tap
     there at its peak, the tap at the next burst's first plate); the tap passes low 50.5 ns before the
-    next start. VPP is four times the tap."""
+    next start. VPP is four times the tap. Each supply draws its static current, and its running current
+    on top while PUMP_ON is high."""
     starts = T1 + 0.0005 + 0.5 * np.arange(len(bursts) + 1)
     end = starts[-1] + 0.2
     time = np.concatenate([np.linspace(0, T1, 13001)[:-1], np.linspace(T1, end, round((end - T1) * 1e4) + 1)])
@@ -181,9 +184,10 @@ def loop_waves(bursts=(BURST,) * 4, level=1.28, low=1.27):
 
     tap = np.interp(time, *zip(*points))
     cmp_edges = [6 * (level - 1.26) / 0.04, 6 + 6 * (1.30 - low) / 0.04]
+    pump_on = step(time, pump_edges)
     return {"time": time * 1e-6, "v(vpp)": 4 * tap, "v(xreg.tap)": tap, "v(xreg.cmp)": VDD * step(time, cmp_edges),
-            "v(pump_on)": VDD * step(time, pump_edges), "v(clk1)": VDD * step(time, plates),
-            "v(clk2)": np.zeros_like(time)}
+            "v(pump_on)": VDD * pump_on, "v(clk1)": VDD * step(time, plates), "v(clk2)": np.zeros_like(time),
+            "i(vjoin)": -(JOIN_STATIC + JOIN_RUNNING * pump_on), "i(vclk)": -(CLOCKS_STATIC + CLOCKS_RUNNING * pump_on)}
 
 
 def loop(tmp_path, waves, header=LOOP_HEADER):
@@ -191,11 +195,12 @@ def loop(tmp_path, waves, header=LOOP_HEADER):
     return posts.run("reg_loop.py", tmp_path, VDD)
 
 
+CURRENTS = ["join_static_ua", "join_running_ua", "clocks_static_ua", "clocks_running_ua"]
 LOOP_FIGURES = ["bursts", "burst_pp_v", "edges_after_trip", "loop_delay_ns", "pp_edges", "pp_start_delay_ns",
-                "pp_start_droop_mv", "pp_vpp_at_crossing_v", "tap_trip_low_v", "tap_trip_v", "vpp_at_crossing_v",
-                "vpp_peak_v"]
+                "pp_start_droop_mv", "pp_vpp_at_crossing_v", "pp_pump_on_edges", "tap_trip_low_v", "tap_trip_v",
+                "vpp_at_crossing_v", "vpp_peak_v", "vpp_least_v"] + CURRENTS
 FAILED_LOOP = ["bursts", "burst_pp_v", "edges_after_trip", "loop_delay_ns", "tap_trip_low_v", "tap_trip_v",
-               "vpp_peak_v"]
+               "vpp_peak_v", "vpp_least_v"] + CURRENTS
 
 
 def test_four_bursts(tmp_path):
@@ -211,6 +216,8 @@ def test_four_bursts(tmp_path):
     assert found["pp_edges"] == 2
     assert found["pp_start_delay_ns"] == pytest.approx(51.5, abs=0.2)
     assert found["pp_start_droop_mv"] == pytest.approx(20.0, abs=0.1)
+    assert found["vpp_least_v"] == pytest.approx(5.06, abs=1e-4)
+    assert found["pp_pump_on_edges"] == 2
 
 
 @pytest.mark.parametrize("edges, both_plates, counted", [(1, False, 1), (2, False, 2), (1, True, 2)])
@@ -245,6 +252,7 @@ def test_worst_of_each_figure(tmp_path, order):
     assert found["burst_pp_v"] == pytest.approx(0.14, abs=1e-4)
     assert found["pp_edges"] == 3
     assert found["pp_start_droop_mv"] == pytest.approx(40.0, abs=0.1)
+    assert found["vpp_least_v"] == pytest.approx(5.04, abs=1e-4)
 
 
 def test_three_bursts_fail(tmp_path):
@@ -254,6 +262,7 @@ def test_three_bursts_fail(tmp_path):
     assert found["loop_delay_ns"] == pytest.approx(1700.5, abs=0.1)
     assert found["burst_pp_v"] == 9.99
     assert found["vpp_peak_v"] == pytest.approx(5.16, abs=1e-4)
+    assert found["vpp_least_v"] == 0
 
 
 def test_no_stop_fails(tmp_path):
@@ -278,7 +287,7 @@ def test_no_trip_before_t1_fails(tmp_path, cmp_edges, levels):
     waves = loop_waves()
     waves["v(xreg.cmp)"] = VDD * step(waves["time"] * 1e6, cmp_edges)
     found = posts.figures(loop(tmp_path, waves), ["bursts", "burst_pp_v", "edges_after_trip", "loop_delay_ns",
-                                                  "vpp_peak_v"] + levels)
+                                                  "vpp_peak_v", "vpp_least_v"] + levels + CURRENTS)
     assert found["edges_after_trip"] == 99
     assert found["vpp_peak_v"] == pytest.approx(5.16, abs=1e-4)
 
@@ -300,3 +309,64 @@ def test_run_that_stops_before_t1_fails(tmp_path):
     result = loop(tmp_path, waves)
     assert result.returncode != 0
     assert "T1" in result.stderr
+
+
+def test_least_just_under_the_bound(tmp_path):
+    # the third burst's bottom at 1.2030 V on the tap puts VPP 0.4 mV under 4.8124 V
+    bursts = [BURST, BURST, (1, 3.0, 1.29, 1.2030), BURST]
+    found = posts.figures(loop(tmp_path, loop_waves(bursts)), LOOP_FIGURES)
+    assert found["vpp_least_v"] == pytest.approx(4.812, abs=1e-4)
+    assert found["vpp_least_v"] < 4.8124
+
+
+def test_chatter_of_pump_on_starts_no_burst(tmp_path):
+    # PUMP_ON falls and rises again 20 ns after each burst's crossing, and rises twice more before the
+    # tap has passed down through the lower level: the bursts stay whole and their edges are counted
+    waves = loop_waves()
+    time = waves["time"] * 1e6
+    starts = T1 + 0.0005 + 0.5 * np.arange(5)
+    extra = []
+    for start in starts[:4]:
+        cross = start + 0.1005
+        extra += [cross + 0.020, cross + 0.025, cross + 0.030, cross + 0.040]
+    edges = sorted(list(starts) + [start + 0.1005 + 0.003 for start in starts[:4]] + extra)
+    waves["v(pump_on)"] = VDD * step(time, edges)
+    found = posts.figures(loop(tmp_path, waves), LOOP_FIGURES)
+    assert found["bursts"] == 4
+    assert found["pp_pump_on_edges"] == 6
+    assert found["burst_pp_v"] == pytest.approx(0.10, abs=1e-4)
+
+
+def test_currents(tmp_path):
+    found = posts.figures(loop(tmp_path, loop_waves()), LOOP_FIGURES)
+    assert found["join_static_ua"] == pytest.approx(JOIN_STATIC * 1e6, abs=1e-4)
+    assert found["clocks_static_ua"] == pytest.approx(CLOCKS_STATIC * 1e6, abs=1e-4)
+    # PUMP_ON's edges are 1 ns ramps, over which the running current is part drawn
+    assert found["join_running_ua"] == pytest.approx((JOIN_STATIC + JOIN_RUNNING) * 1e6, rel=0.01)
+    assert found["clocks_running_ua"] == pytest.approx((CLOCKS_STATIC + CLOCKS_RUNNING) * 1e6, rel=0.01)
+
+
+def test_one_microampere_more_from_the_rule(tmp_path):
+    plain = posts.figures(loop(tmp_path, loop_waves()), LOOP_FIGURES)
+    waves = loop_waves()
+    waves["i(vjoin)"] = waves["i(vjoin)"] - 1e-6
+    more = posts.figures(loop(tmp_path, waves), LOOP_FIGURES)
+    for kind in ("static", "running"):
+        assert more[f"join_{kind}_ua"] - plain[f"join_{kind}_ua"] == pytest.approx(1.0, abs=1e-3)
+        assert more[f"clocks_{kind}_ua"] == plain[f"clocks_{kind}_ua"]
+
+
+def test_pump_on_never_high_fails(tmp_path):
+    waves = loop_waves()
+    waves["v(pump_on)"] = np.zeros_like(waves["time"])
+    found = posts.figures(loop(tmp_path, waves), FAILED_LOOP)
+    assert found["bursts"] == 0
+    assert found["join_running_ua"] == 99.99
+    assert found["clocks_running_ua"] == 99.99
+
+
+def test_missing_current_column_fails(tmp_path):
+    header = LOOP_HEADER.replace(" i(vjoin)", "")
+    result = loop(tmp_path, loop_waves(), header=header)
+    assert result.returncode != 0
+    assert "no column i(vjoin)" in result.stderr

@@ -1,14 +1,15 @@
 """vpp_pump: the sub-cells in one p-tap ring, joined by metal3 trunks in channels and metal4 drops.
 
 Floorplan, bottom to top on the left: channel 0 (VSS, VDD and VPP to the word-line drivers and the pins),
-pump_reg, channel 1, pump_osc, channel 2, the two doublers and pump_clk in a row, channel 3, pump_decap.
-wl_drivers stands on the right, its word lines out to the right edge. VSS and VPP rise in metal4 spines
-left of the column and VDD in one between the column and wl_drivers. Every pin but the word lines leaves
-through the ring's lower side on metal4.
+pump_reg, channel 1, pump_osc, channel 2, pump_join, channel 3, the two doublers and pump_clk in a row,
+channel 4, pump_decap. wl_drivers stands on the right, its word lines out to the right edge. VSS and VPP
+rise in metal4 spines left of the column and VDD in one between the column and wl_drivers. Every pin but
+the word lines leaves through the ring's lower side on metal4.
 
 A drop is a metal4 line from a via3 on a sub-cell's metal3 track to a via3 on its net's trunk. Each drop
 takes the free x nearest to the one asked for inside its track, clear of the sub-cells' metal4 and
-capacitors and of every other net's metal4 drawn here.
+capacitors and of every other net's metal4 drawn here. A drop may pass over a sub-cell that has no metal4:
+pump_join's PUMP_ON goes down over pump_osc, and pump_clk's P1 and P1B over pump_join.
 """
 
 import pathlib
@@ -23,7 +24,7 @@ from posboost.tech import GRID, LAYERS
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
-CELLS = ["pump_reg", "pump_osc", "pump_doubler", "pump_clk", "pump_decap", "wl_drivers"]
+CELLS = ["pump_reg", "pump_osc", "pump_join", "pump_doubler", "pump_clk", "pump_decap", "wl_drivers"]
 
 TRUNK = 500               # metal3 trunk width, signals
 POWER = 800               # metal3 trunk width and metal4 drop width, supplies
@@ -46,14 +47,17 @@ STRAP = 1000              # metal1 straps from the sub-cells' rings to the VSS s
 CHANNELS = {
     0: ["VPP", "VDD", "VSS"],
     1: ["VSS", "VDD", "EN", "PUMP_ON"],
-    2: ["VSS", "VDD", "P1", "P1B", "P2", "P2B"],
-    3: ["CLK1", "CLKB1", "CLK2", "CLKB2", "VDD", "VPP"],
+    2: ["VSS", "VDD", "P1", "P1B", "P2"],
+    3: ["VSS", "VDD", "Q2", "Q2B"],
+    4: ["CLK1", "CLKB1", "CLK2", "CLKB2", "VDD", "VPP"],
 }
 SUPPLIES = ("VDD", "VSS", "VPP")
 
 # inner nets labelled in the top cell, so that a bench can probe them after extraction and under a layout
-# fault: the doublers' flying nodes and wells, and the regulator's tap and comparator output
-PROBES = {"X1": ("FA", "FB", "WA", "WB"), "X2": ("FA", "FB", "WA", "WB"), "XREG": ("TAP", "CMP")}
+# fault: the doublers' flying nodes and wells, the regulator's tap and comparator output, and the second
+# doubler's enable and the clear of pump_join
+PROBES = {"X1": ("FA", "FB", "WA", "WB"), "X2": ("FA", "FB", "WA", "WB"), "XREG": ("TAP", "CMP"),
+          "XJOIN": ("BOTH", "CLR")}
 
 LABEL_METALS = ("met1", "met3", "met4")
 
@@ -241,20 +245,22 @@ def build(layout):
     tops[1] = router.channel(1, reg.box.top)
     osc = Placed(top, cells["pump_osc"], column, tops[1], "XOSC")
     tops[2] = router.channel(2, osc.box.top)
+    join = Placed(top, cells["pump_join"], column, tops[2], "XJOIN")
+    tops[3] = router.channel(3, join.box.top)
     # the doublers and pump_clk in a row; X1's clock leaves left to a column beside the VPP spine, and the
     # gap between the doublers holds X1's CLKB and VDD and X2's VPP and CLK, each in a column of its own
     doubler = cells["pump_doubler"]
     gap = 5 * GAP_COLUMN
-    x1 = Placed(top, doubler, column + GAP_COLUMN, tops[2], "X1")
-    x2 = Placed(top, doubler, x1.box.right + gap, tops[2], "X2")
-    clk = Placed(top, cells["pump_clk"], x2.box.right + gap, tops[2], "XCLK")
-    tops[3] = router.channel(3, max(x1.box.top, clk.box.top))
-    decap = Placed(top, cells["pump_decap"], column, tops[3], "XDEC")
+    x1 = Placed(top, doubler, column + GAP_COLUMN, tops[3], "X1")
+    x2 = Placed(top, doubler, x1.box.right + gap, tops[3], "X2")
+    clk = Placed(top, cells["pump_clk"], x2.box.right + gap, tops[3], "XCLK")
+    tops[4] = router.channel(4, max(x1.box.top, clk.box.top))
+    decap = Placed(top, cells["pump_decap"], column, tops[4], "XDEC")
 
-    column_right = max(box.right for box in (reg.box, osc.box, clk.box, decap.box))
+    column_right = max(box.right for box in (reg.box, osc.box, join.box, clk.box, decap.box))
     x_vdd = column_right + SPINE_GAP + VDD_SPINE // 2
     wl = Placed(top, cells["wl_drivers"], x_vdd + VDD_SPINE // 2 + WL_GAP, reg.box.bottom, "XWL")
-    for placed in (reg, osc, x1, x2, clk, decap, wl):
+    for placed in (reg, osc, join, x1, x2, clk, decap, wl):
         router.blocked += placed.blocked()
 
     # the spines' lines are kept for them from the start; they are drawn once the ring is known
@@ -271,20 +277,33 @@ def build(layout):
     router.drop("EN", reg.terminal("EN"), reg.terminal("EN").center().x, where="XREG")
     router.drop("EN", osc.terminal("EN"), osc.terminal("EN").left, where="XOSC")
     router.drop("PUMP_ON", osc.terminal("PUMP_ON"), osc.terminal("PUMP_ON").right, where="XOSC")
+    router.drop("PUMP_ON", join.terminal("PUMP_ON"), join.terminal("PUMP_ON").center().x, where="XJOIN")
     router.drop("VSS", osc.terminal("VSS"), osc.terminal("VSS").center().x, where="XOSC")
     router.trunks(1, spines)
 
-    # channel 2: the oscillator's phases up to the plate drivers, and the supplies of both
+    # channel 2: the oscillator's phases up to pump_join and, over it, to the first doubler's plate drivers
     router.channel(2, osc.box.top)
-    for net in ("P1", "P1B", "P2", "P2B"):
+    for net in ("P1", "P2"):
         router.drop(net, osc.terminal(net), osc.terminal(net).center().x, where="XOSC")
+        router.drop(net, join.terminal(net), join.terminal(net).center().x, where="XJOIN")
+    for net in ("P1", "P1B"):
         router.drop(net, clk.terminal(net), clk.terminal(net).center().x, where="XCLK")
+    router.drop("P1B", osc.terminal("P1B"), osc.terminal("P1B").center().x, where="XOSC")
     router.drop("VDD", osc.terminal("VDD"), osc.terminal("VDD").center().x, where="XOSC")
-    router.drop("VSS", clk.terminal("VSS"), clk.terminal("VSS").center().x, where="XCLK")
+    router.drop("VSS", join.terminal("VSS"), join.terminal("VSS").center().x, where="XJOIN")
     router.trunks(2, spines)
 
-    # channel 3: the plate clocks up from pump_clk and the doublers, VDD, and VPP from X2 and the capacitor
-    router.channel(3, max(x1.box.top, clk.box.top))
+    # channel 3: the second doubler's phases from pump_join up to the plate drivers
+    router.channel(3, join.box.top)
+    for net, port in (("Q2", "P2"), ("Q2B", "P2B")):
+        router.drop(net, join.terminal(net), join.terminal(net).center().x, where="XJOIN")
+        router.drop(net, clk.terminal(port), clk.terminal(port).center().x, where="XCLK")
+    router.drop("VDD", join.terminal("VDD"), join.terminal("VDD").center().x, where="XJOIN")
+    router.drop("VSS", clk.terminal("VSS"), clk.terminal("VSS").center().x, where="XCLK")
+    router.trunks(3, spines)
+
+    # channel 4: the plate clocks up from pump_clk and the doublers, VDD, and VPP from X2 and the capacitor
+    router.channel(4, max(x1.box.top, clk.box.top))
     for net in ("CLK1", "CLKB1", "CLK2", "CLKB2"):
         router.drop(net, clk.terminal(net), clk.terminal(net).center().x, where="XCLK")
     router.drop("VDD", clk.terminal("VDD"), clk.terminal("VDD").right - 2000, where="XCLK")
@@ -301,7 +320,7 @@ def build(layout):
     router.draw4(db.Box(x - POWER // 2, router.trunk_y["VPP"] - POWER // 2, x + POWER // 2, plate.bottom + POWER), "VPP")
     router.via(x, router.trunk_y["VPP"], POWER, "VPP")
     router.reach.setdefault("VPP", []).append(x)
-    router.trunks(3, spines)
+    router.trunks(4, spines)
 
     # X1's VPP straight out to the VPP spine, and VPP into the regulator's upper divider capacitor, whose
     # metal4 is on VPP
@@ -315,7 +334,7 @@ def build(layout):
 
     # VSS: the rings of the sub-cells on the left strapped to the VSS spine on metal1; X2's and pump_clk's
     # through X1's
-    for placed in (reg, osc, x1, decap):
+    for placed in (reg, osc, join, x1, decap):
         vss_strap(top, placed, x_vss)
     for left, right in ((x1, x2), (x2, clk)):
         ring = left.terminal("VSS", "met1")
@@ -370,8 +389,9 @@ def build(layout):
         rect(top, "met3", db.Box(track.left, track.bottom, end, track.top))
         pin(top, "met3", db.Box(end - PIN_LENGTH, track.bottom, end, track.top), f"WL{row}")
 
-    # probes: the doublers' flying nodes and wells and the regulator's tap and comparator, named here
-    for placed, nets in ((x1, PROBES["X1"]), (x2, PROBES["X2"]), (reg, PROBES["XREG"])):
+    # probes: the doublers' flying nodes and wells, the regulator's tap and comparator and pump_join's enable
+    # and clear, named here
+    for placed, nets in ((x1, PROBES["X1"]), (x2, PROBES["X2"]), (reg, PROBES["XREG"]), (join, PROBES["XJOIN"])):
         for net in nets:
             track = placed.terminal(net)
             x, y = grid(track.center().x), grid(track.center().y)
