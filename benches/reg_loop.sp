@@ -23,7 +23,8 @@ vref vref 0 1.275
 
 * until t1 the oscillator is off and a source ramps VPP at 27 mV/us up through the upper trip to 5.16 V and
 * back down through the lower one to 4.98 V, which gives the tap's level at each trip; the ramp passes the
-* trips of every corner (5.045 to 5.071 V) by 90 mV or more. At t1 the source lets go and EN rises. The fall
+* trips of every corner by 60 mV or more and those of the crossings by 40 mV or more (doc/pump_reg.rst,
+* Loop). At t1 the source lets go and EN rises. The fall
 * is as slow as the rise because the comparator's delay on a fall of 0.32 V/us put the lower level 6 mV low
 * at the tap.
 ven en 0 pwl(0 0 {t1} 0 {t1+0.2n} {vdd})

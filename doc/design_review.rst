@@ -40,8 +40,8 @@ part is named and stands in ``signoff/pending`` until it lands.
        (``pump_osc_stop_edges``, ``pump_osc_runts``). The ``doubler`` bench
        prints the step and charge per edge, which ``tests/test_doubler.py``
        holds against the refined hand figures. ``reg_loop`` measures the
-       loop over four bursts: 19.8 ns at ff_3v6 and 4 to 13 edges after the
-       crossing, so ``pump_reg_loop_delay`` and ``pump_reg_loop_edges``
+       loop over four bursts: 29.6 ns at ff_3v6 and 3 to 11 edges after the
+       crossing (commit 8de5183), so ``pump_reg_loop_delay`` and ``pump_reg_loop_edges``
        stand pending with three attempts (R23). ``vpp_ripple`` at ff_3v6 and
        the loop-delay figure of ``pump_load`` (not built yet).
    * - R4
@@ -325,12 +325,13 @@ regulator loop's work item four more, R25 to R28.
        takes 19.8 ns at ff_3v6, with 4 to 13 edges after the crossing. The
        delay follows sqrt(2 C dV / (Gm s)), so 5 ns needs C dV / Gm 19 times
        smaller within the same current. VPP's peak stays under 5.22 V. The
-       burst's peak-to-peak is 0.060 to 0.186 V, over 0.15 V at tt_3v6 and
+       burst's peak-to-peak was 0.060 to 0.186 V, over 0.15 V at tt_3v6 and
        ss_3v6. With one doubler pumping it fell to 0.112 to 0.118 V there,
-       so the lever left is a second doubler enabled only below the window
+       and ``pump_join`` now runs the second doubler only in long bursts
+       (R33): 0.047 to 0.105 V at the six corners, commit 8de5183
        (``doc/pump_reg.rst``, ``doc/attempts/pump_reg_loop_1.rst`` to
        ``_3.rst``).
-     - ``pump_reg_loop_peak``, met; ``pump_reg_loop_ripple``, pending;
+     - ``pump_reg_loop_peak`` and ``pump_reg_loop_ripple``, met;
        ``pump_reg_loop_edges`` and ``pump_reg_loop_delay``, pending with
        three attempts; ``tests/test_reg_loop.py``; ``vpp_load_max``,
        ``vpp_ripple`` and ``vpp_noise_max`` with ``pump_load`` (not built
@@ -343,7 +344,8 @@ regulator loop's work item four more, R25 to R28.
        100 ns and prints the worst of each figure. The trip and hysteresis
        bounds take the lag at the crossing, 8.7 mV at ff_3v6.
      - ``pump_reg_loop_peak`` and ``pump_reg_loop_ripple`` at every corner,
-       and the hand sum of the burst in ``tests/test_reg_loop.py``.
+       and the hand sum of the burst in ``tests/test_reg_loop.py``, at
+       tt_3v6 where every edge of the burst is the first doubler's.
    * - R26
      - The hysteresis was sampled at tt_3v0 only, where it is smallest.
      - ``reg_trip`` runs 40 samples at tt_3v6 as well. The rows-block
@@ -357,6 +359,40 @@ regulator loop's work item four more, R25 to R28.
      - No clocked decision was built; ``reg_trip`` runs ``pump_reg`` alone,
        and only ``reg_loop`` runs the extracted oscillator.
      - ``doc/budget.rst``
+
+Ripple repair
+-------------
+
+A review of the pump's ripple repair at commit b099e63 raised R33.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - finding
+     - what the design does
+     - covered by
+   * - R33
+     - A rule for the second doubler drawn outside ``pump_reg`` would escape
+       ``pump_reg_comparator_current``, which ``reg_trip`` measures on
+       ``pump_reg`` alone: 4.76 uA at ff, 0.24 uA left, while a second
+       comparator like the first draws 2.6 to 4.2 uA. Under the 300 mV of
+       supply noise PUMP_ON could chatter and a counting rule could lose
+       the second doubler.
+     - The rule counts edges and compares no level: ``pump_join`` lets the
+       second doubler join a burst after seven periods of P1 and clears
+       only after a stop of 46 to 111 ns, so a short low pulse of PUMP_ON
+       keeps it. A supply threshold was emulated and a second trip not
+       run, since each needs a comparator that does not fit the 5 uA
+       (``doc/pump_reg.rst``, The second doubler). ``reg_loop`` feeds
+       ``pump_join`` from a source of its own: under 1 nA static and 28.6
+       to 66.3 uA while PUMP_ON is high (commit 8de5183).
+     - ``join_static_ua`` and ``join_running_ua`` of ``reg_loop``, with a
+       case in ``tests/test_reg_post.py`` where 1 uA more from that source
+       moves both by 1 uA; ``reg_loop``'s second form with the noise, and
+       ``pump_reg_loop_least`` and the noise form's rows at the 3.0 V
+       corners.
 
 Pump assembly
 -------------

@@ -277,18 +277,37 @@ before the lag, the measured droop and the present step were taken in.
 Loop
 ----
 
-``reg_loop`` runs the extracted ``pump_reg``, ``pump_osc``, ``pump_clk`` and
-two ``pump_doubler`` on 16 pF. Until 13 us the oscillator is off and a source
-ramps VPP at 27 mV/us up through the upper trip and down through the lower
-one, which gives the tap's level at each trip. Then the source lets go at
-5.04 V and EN rises. From then on a word line's charge is drawn from VPP every
-100 ns, 0.2 pC as it rises and 0.15 pC as it falls 20 ns later, the largest
-that the extracted ``wl_drive`` draws at 5.1 V. The load spreads the
-crossings over the phases of the plate edges. The run holds four whole
-bursts, and ``benches/reg_loop.py`` prints the worst of each figure over them:
-the plate edges after the tap's crossing of the upper level, the delay to the
-oscillator's stop, VPP's peak, and the burst's peak-to-peak (its peak less
-the least VPP before the next crossing).
+``reg_loop`` runs the extracted ``pump_reg``, ``pump_osc``, ``pump_join``,
+``pump_clk`` and two ``pump_doubler`` on 16 pF. Until 14.5 us the oscillator
+is off and a source ramps VPP at 27 mV/us from 4.98 V up to 5.16 V and back,
+through the upper trip and then the lower one, which gives the tap's level at
+each trip. Then the source lets go at 4.98 V and EN rises. From then on a word
+line's charge is drawn from VPP every 100 ns, 0.2 pC as it rises and 0.15 pC
+as it falls 20 ns later, the largest that the extracted ``wl_drive`` draws at
+5.1 V. The load spreads the crossings over the phases of the plate edges. The
+run holds four whole bursts, and ``benches/reg_loop.py`` prints the worst of
+each figure over them: the plate edges after the tap's crossing of the upper
+level, the delay to the oscillator's stop, VPP's peak, the burst's
+peak-to-peak (its peak less the least VPP before the next crossing), VPP's
+least value from the first crossing on, and PUMP_ON's edges in the burst of
+the largest peak-to-peak. A new burst starts only at PUMP_ON's first rise
+after the tap has passed down through the lower level, so chatter of PUMP_ON
+within a burst shows in its edge count and starts no burst.
+
+``pump_join`` and the clocks (``pump_osc`` with ``pump_clk``) have supply
+sources of their own, and the bench prints the mean current of each before
+the bursts, with EN low, and while PUMP_ON is high. The second form of the
+bench rides a 300 mV p-p, 20 MHz square wave, centred on the corner's supply,
+on every supply from 14.5 us. It runs at the 3.0 V corners, where the pump's
+capacity is least. signoff sets the wave's height through each row's
+``at = { noise = ... }``, 0 for the first form and 0.3 V for the second.
+
+The ramp's ends lie 62 mV under the lowest lower trip (5.042 V, ss_3v0) and
+86 mV over the highest upper trip (5.074 V, ff_3v6) of the six corners, and
+at least 43 mV beyond both trips at the crossings (below). Until commit
+8de5183 the ramp went down only to 5.04 V, under the lower trip of ss_3v0 by
+5 mV, and at ff_3v0 and 85 C the comparator never flipped back, so the bench
+printed failing values there although VPP regulated.
 
 The figures below are from ``signoff sim signoff/posboost.toml reg_loop``, on
 the rows-block comparator at commit 9968581 and on the finger rows at commit
@@ -452,9 +471,8 @@ delays the switch. It is not in the cell. Holding one doubler at 3.6 V halves th
 edges per nanosecond and brings the peak-to-peak to 0.112 to 0.118 V at the
 3.6 V corners, but at ff_3v0 one doubler barely outruns the load: 73 edges
 and 432 ns follow the crossing there. The pump needs both doublers at 3.0 V,
-so this lever needs a circuit that enables the second doubler only below
-the window or below some supply, which is not drawn. That circuit is the way
-left to ``pump_reg_loop_ripple`` at 3.6 V, which stays pending with 0.186 V.
+so this lever needed a circuit that lets the second doubler run only when the
+load needs it. That circuit is ``pump_join``, in the next section.
 The schematic trials that led to the finger rows (delay on a ramp of
 1 mV/ns at the tap, 2 to 4 fF on each inner node) ran in a scratch harness
 that was not kept.
@@ -497,6 +515,272 @@ that was not kept.
      - 6
      - 5.151
      - 0.112
+
+The second doubler
+------------------
+
+Each edge of a doubler adds 19 to 26 mV to VPP at 3.6 V, and with both
+doublers running four to six edges followed the crossing, so the burst's
+peak-to-peak reached 0.137 V at tt_3v6 and 0.170 V at ss_3v6. The rules
+below let the second doubler run only when the load needs it: at start-up, at
+3.0 V and under a heavy load, but not in regulation at 3.6 V.
+
+.. list-table:: Rules for the second doubler
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - rule
+     - how it was run
+     - current that it adds
+   * - none: both doublers always run
+     - the design before ``pump_join``, commit b099e63, under ``reg_loop`` of
+       commit 8de5183
+     - none
+   * - count: the second doubler joins once PUMP_ON has stayed high for
+       seven periods of P1 (14 edges of the first doubler) in the same burst,
+       and leaves at a clear that follows a stop by 46 to 111 ns
+       (``pump_join``, ``doc/pump_join.rst``)
+     - drawn, extracted, commit 8de5183
+     - under 1 nA static; 28.6 to 66.3 uA while PUMP_ON is high, outside
+       ``pump_reg_comparator_current``
+   * - supply: the second doubler stops above a VDD threshold between 3.0 and
+       3.6 V, with hysteresis wider than the 300 mV of noise
+     - emulated, not drawn: at the 3.6 V corners the second doubler's CLK and
+       CLKB held at VSS and VDD in a copy of the deck, on the extracted
+       netlists of commit b099e63; at 3.0 V it is the design before
+     - a supply comparator like the first draws 2.6 to 4.2 uA, against the
+       0.24 uA left in ``pump_reg_comparator_current`` at ff_3v6 (R33)
+   * - second trip: the second doubler runs only below a trip under the
+       window
+     - not run
+     - a second comparator on the tap, the same 2.6 to 4.2 uA
+
+The figures per corner come from ``signoff sim signoff/posboost.toml
+reg_loop`` at commit 8de5183 for the count rule, from the same bench on the
+cells of commit b099e63 for the design before, and from that run with the
+second doubler held for the supply rule. The edges of the supply rule are
+counted on CLK1 alone, since the held doubler's plate drivers still run
+unloaded. Each cell gives none / count / supply; at 3.0 V the supply rule is
+the design before.
+
+.. list-table:: reg_loop, extracted, first form
+   :header-rows: 1
+
+   * - corner
+     - peak-to-peak (V)
+     - VPP's peak (V)
+     - edges after the crossing
+     - VPP's least (V)
+     - loop delay (ns)
+   * - tt_3v0
+     - 0.059 / 0.064 / 0.059
+     - 5.082 / 5.080 / 5.082
+     - 10 / 11 / 10
+     - 5.018 / 5.016 / 5.018
+     - 71.4 / 101.3 / 71.4
+   * - tt_3v6
+     - 0.137 / 0.093 / 0.093
+     - 5.181 / 5.140 / 5.140
+     - 5 / 3 / 3
+     - 5.038 / 5.035 / 5.035
+     - 29.1 / 37.5 / 37.4
+   * - ss_3v0
+     - 0.070 / 0.069 / 0.070
+     - 5.086 / 5.090 / 5.086
+     - 8 / 8 / 8
+     - 5.016 / 5.011 / 5.016
+     - 70.8 / 89.1 / 70.8
+   * - ss_3v6
+     - 0.170 / 0.105 / 0.110
+     - 5.209 / 5.140 / 5.140
+     - 6 / 3 / 3
+     - 5.032 / 5.032 / 5.030
+     - 37.9 / 49.5 / 49.2
+   * - ff_3v0
+     - 0.047 / 0.053 / 0.047
+     - 5.082 / 5.082 / 5.082
+     - 12 / 7 / 12
+     - 5.029 / 5.028 / 5.029
+     - 69.8 / 40.2 / 69.8
+   * - ff_3v6
+     - 0.133 / 0.091 / 0.091
+     - 5.183 / 5.136 / 5.136
+     - 5 / 3 / 3
+     - 5.049 / 5.045 / 5.045
+     - 23.9 / 29.6 / 29.6
+
+.. list-table:: reg_loop, extracted, second form (300 mV p-p at 20 MHz on VDD)
+   :header-rows: 1
+
+   * - corner
+     - peak-to-peak (V)
+     - VPP's peak (V)
+     - edges after the crossing
+     - VPP's least (V)
+     - PUMP_ON's edges in the worst burst
+   * - tt_3v0
+     - 0.072 / 0.079
+     - 5.092 / 5.092
+     - 14 / 14
+     - 5.017 / 5.013
+     - 2 / 2
+   * - ss_3v0
+     - 0.082 / 0.080
+     - 5.100 / 5.087
+     - 11 / 13
+     - 5.008 / 5.007
+     - 2 / 2
+   * - ff_3v0
+     - 0.052 / 0.059
+     - 5.083 / 5.079
+     - 14 / 17
+     - 5.025 / 5.018
+     - 2 / 2
+
+Here each cell gives none / count. The supply rule runs both doublers at
+3.0 V and matches the design before. In the first form PUMP_ON's worst burst
+has two edges in every run as well.
+
+.. list-table:: Mean supply currents while PUMP_ON is high, first form (uA)
+   :header-rows: 1
+
+   * - corner
+     - clocks, none
+     - clocks, count
+     - ``pump_join``
+   * - tt_3v0
+     - 378
+     - 346
+     - 32.4
+   * - tt_3v6
+     - 565
+     - 503
+     - 56.8
+   * - ss_3v0
+     - 309
+     - 283
+     - 28.6
+   * - ss_3v6
+     - 490
+     - 428
+     - 47.8
+   * - ff_3v0
+     - 462
+     - 429
+     - 36.7
+   * - ff_3v6
+     - 676
+     - 608
+     - 66.3
+
+The clocks are ``pump_osc`` and ``pump_clk``, the drive of all four bottom
+plates included. Before ``pump_join``, ``pump_osc`` drove the second
+doubler's plate drivers, and now ``pump_join`` does, so part of its current
+is the clocks' old one. With the count rule the two together draw about as
+much as the clocks alone did. Once stopped, ``pump_join`` draws under 1 nA
+and the clocks' source carries less than 25 nA either way.
+
+The count rule was chosen. At 3.6 V it gives the same bursts as the supply
+rule, three edges after the crossing where both doublers gave five or six,
+and ``pump_reg_loop_ripple`` is met at every corner with 0.105 V at the
+worst, ss_3v6. At 3.0 V both doublers run as before. The bursts there last
+250 to 340 ns, and the second doubler joins near their end, after 2 to 15 of
+its own edges; the peak-to-peak stays within 6 mV of the design before. The
+loop delay grows at 3.6 V and at tt_3v0 and ss_3v0, because with one doubler
+VPP rises half as fast through the crossing, and the comparator's delay goes
+with the inverse square root of the slope. Neither the supply rule nor a
+second trip fits the comparator's 5 uA, which the count rule does not touch,
+and the count rule compares no level, so noise on VDD cannot move where it
+switches. Under the 300 mV of supply noise PUMP_ON did not chatter in the
+worst burst at any 3.0 V corner, and VPP's least value fell by at most
+4 mV. At ff_3v0 with the noise one PUMP_ON pulse of 34 ns came among the
+first eight bursts, and the second doubler made two edges in it, since the
+stop before it was too short to clear ``pump_join``. Its cost is area (a row of 11,231 um2 in ``vpp_pump``) and the
+running current above.
+
+Crossings
+---------
+
+``reg_loop`` was run once outside CI at the crossings of the range, on the
+extracted netlists of commit 8de5183: ss at -40 C and ff at 85 C at both
+supplies, sf and fs at 3.0 V and 27 C, ss_3v0 at 85 C with resistors and
+capacitors low, and ff_3v6 at -40 C with them high. The configuration was a
+scratch copy of ``signoff/posboost.toml`` under ``build/`` whose corners were
+these, and the command ``signoff sim build/crossings/crossings.toml reg_loop
+--out build/crossings/run``. The second form ran at the 3.0 V crossings.
+
+.. list-table:: reg_loop at the crossings, extracted, commit 8de5183
+   :header-rows: 1
+
+   * - crossing
+     - peak-to-peak (V)
+     - VPP's peak (V)
+     - VPP's least (V)
+     - edges after the crossing
+     - lower / upper trip (V)
+   * - ss_3v0, -40 C
+     - 0.070 / 0.072
+     - 5.110 / 5.107
+     - 5.032 / 5.027
+     - 6 / 8
+     - 5.058 / 5.068
+   * - ss_3v6, -40 C
+     - 0.110
+     - 5.163
+     - 5.051
+     - 3
+     - 5.072 / 5.082
+   * - ff_3v0, 85 C
+     - 0.050 / 0.048
+     - 5.054 / 5.056
+     - 5.004 / 5.004
+     - 15 / 232
+     - 5.032 / 5.041
+   * - ff_3v6, 85 C
+     - 0.087
+     - 5.119
+     - 5.025
+     - 3
+     - 5.051 / 5.060
+   * - sf_3v0
+     - 0.050 / 0.071
+     - 5.050 / 5.060
+     - 4.995 / 4.989
+     - 6 / 12
+     - 5.023 / 5.032
+   * - fs_3v0
+     - 0.071 / 0.076
+     - 5.103 / 5.106
+     - 5.032 / 5.028
+     - 12 / 16
+     - 5.059 / 5.070
+   * - ss_3v0, 85 C, RC low
+     - 0.061 / 0.072
+     - 5.071 / 5.073
+     - 5.010 / 5.001
+     - 12 / 23
+     - 5.042 / 5.053
+   * - ff_3v6, -40 C, RC high
+     - 0.100
+     - 5.148
+     - 5.045
+     - 3
+     - 5.066 / 5.074
+
+Each cell gives the first form / the second. Every crossing meets
+``pump_reg_loop_ripple``, ``pump_reg_loop_peak`` and ``pump_reg_loop_least``
+on both forms, with 0.110 V of peak-to-peak at worst (ss_3v6, -40 C) and
+4.989 V of least VPP (sf_3v0 with the noise). PUMP_ON's worst burst has two
+edges everywhere. The ramp's ends lie 43 mV under the lowest lower trip
+(sf_3v0) and 78 mV over the highest upper trip (ss_3v6 at -40 C).
+
+At ff_3v0 and 85 C the pump barely outruns the load. Both doublers run for
+most of each burst, and the bursts last 430 to 500 ns in the first form. In
+the second form, where VDD spends half its time at 2.85 V, they last 0.8 to
+1.7 us with VPP hovering 15 to 33 mV under the upper trip, and 232 edges
+follow one crossing. VPP still stays above 5.004 V, but this is where
+``pump_load``'s capacity margin (issue 11) has the least room, and it is kept
+in ``signoff/pending`` with the word line's charge.
 
 The divider at speed
 --------------------

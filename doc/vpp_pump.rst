@@ -5,7 +5,8 @@ vpp_pump
 p-tap guard ring. It makes VPP from VDD with two interleaved doublers, holds
 it in the 4.8 to 5.4 V window with a hysteretic regulator against VREF, and
 drives the eight word lines of the tile to VPP through level-shifting
-drivers. This page is the block's reference: ports, sub-cells, floorplan,
+drivers. The second doubler runs only in long bursts (``pump_join``). This page
+is the block's reference: ports, sub-cells, floorplan,
 checks and the figures measured so far. The load, noise and idle benches
 (``pump_load``, ``pump_idle``) are not built yet.
 
@@ -69,9 +70,14 @@ Sub-cells
    * - XOSC
      - ``pump_osc``
      - VDD VSS EN PUMP_ON P1 P1B P2 P2B: four phases while PUMP_ON is high
+   * - XJOIN
+     - ``pump_join``
+     - VDD VSS PUMP_ON P1 P2 Q2 Q2B: the second doubler's phase, passed once a
+       burst has run seven periods of P1 (``doc/pump_join.rst``)
    * - XCLK
      - ``pump_clk``
-     - VDD VSS P1 P1B P2 P2B CLK1 CLKB1 CLK2 CLKB2: the bottom-plate drivers
+     - VDD VSS P1 P1B Q2 Q2B CLK1 CLKB1 CLK2 CLKB2: the bottom-plate drivers,
+       the second doubler's from pump_join
    * - X1, X2
      - ``pump_doubler``
      - VDD VSS VPP CLK1 CLKB1, and VDD VSS VPP CLK2 CLKB2
@@ -102,18 +108,20 @@ Floorplan
    |  S  P  |  pump_decap, 10 x 9 MIM units   |      D  |          | |
    |  S  P  |  in a ring of 42 dummies        |      D  |          | |
    |  p  p  +---------------------------------+      p  |  wl_     | |
-   |  i  i   channel 3: CLK1 CLKB1 CLK2 CLKB2 VDD VPP    |  drivers | |-- WL7
+   |  i  i   channel 4: CLK1 CLKB1 CLK2 CLKB2 VDD VPP    |  drivers | |-- WL7
    |  n  n  [X1] [X2] [   pump_clk           ]       i  |  eight   | |   ...
-   |  e  e   channel 2: VSS VDD P1 P1B P2 P2B         n  |  rows    | |-- WL0
-   |        [          pump_osc              ]       e  |          | |
+   |  e  e   channel 3: VSS VDD Q2 Q2B                n  |  rows    | |-- WL0
+   |        [             pump_join             ]    e  |          | |
+   |         channel 2: VSS VDD P1 P1B P2               |          | |
+   |        [          pump_osc              ]          |          | |
    |         channel 1: VSS VDD EN PUMP_ON              |          | |
    |        [    pump_reg    ]                          +----------+ |
    |         channel 0: VPP VDD VSS                                  |
    +-----------------------------------------------------------------+
         VPP        VREF  EN                 VDD  WLEN A0 A1 A2   (pins)
 
-The left column holds, bottom to top, ``pump_reg``, ``pump_osc``, the two
-doublers beside ``pump_clk``, and ``pump_decap``. ``wl_drivers`` stands on
+The left column holds, bottom to top, ``pump_reg``, ``pump_osc``,
+``pump_join``, the two doublers beside ``pump_clk``, and ``pump_decap``. ``wl_drivers`` stands on
 the right with its word lines out to the right edge. A channel of metal3
 trunks runs between each pair of rows, and each sub-cell's metal3 track
 reaches its trunk through a metal4 drop with a via3 at each end. A drop takes
@@ -124,19 +132,23 @@ wide between the column and ``wl_drivers``. Each channel's VSS, VDD and VPP
 trunk lands on its spine.
 
 * VPP: X1's VPP track runs straight out to the VPP spine on metal3, and X2's
-  leaves through the gap between the doublers to channel 3's VPP trunk,
+  leaves through the gap between the doublers to channel 4's VPP trunk,
   which also takes the metal4 bar of ``pump_decap``'s top plates. A metal4
   strap from the spine enters ``pump_reg``'s upper divider capacitor, whose
   top plate is VPP, and channel 0 carries VPP to the stub of ``wl_drivers``'
   VPP bus. The spine ends in the VPP pin.
-* VSS: the p-tap rings of ``pump_reg``, ``pump_osc``, X1 and ``pump_decap``
+* VSS: the p-tap rings of ``pump_reg``, ``pump_osc``, ``pump_join``, X1 and ``pump_decap``
   are strapped on metal1 to the VSS spine, and X2's and ``pump_clk``'s rings
   through metal1 bridges from X1's. The VSS tracks of ``pump_osc``,
   ``pump_clk`` and ``pump_reg`` and the VSS bus of ``wl_drivers`` reach
   trunks as well. The spine stands on the block's ring.
 * The doublers' clock inputs are their capacitors' bottom-plate tabs. Each
   leaves sideways on metal3 into a column of its own beside the doubler, and
-  climbs on metal4 to channel 3, so that no metal4 crosses a capacitor.
+  climbs on metal4 to channel 4, so that no metal4 crosses a capacitor.
+* Two kinds of drop cross a sub-cell that has no metal4: ``pump_join``'s
+  PUMP_ON goes down over ``pump_osc`` to channel 1, and ``pump_clk``'s P1 and
+  P1B go down over ``pump_join`` to channel 2. ``pump_osc``'s P2B output is
+  left unconnected.
 
 The block's p-tap ring is drawn in the top cell's own shapes, 1.5 um outside
 everything else, and every pin but the word lines crosses its lower side on
@@ -145,21 +157,24 @@ sub-cells.
 
 The top cell labels, on metal3, the nets that benches probe: X1_FA, X1_FB,
 X1_WA, X1_WB and the same for X2 (the doublers' flying nodes and output
-wells), XREG_TAP and XREG_CMP, and the top-level nets PUMP_ON, P1, P1B, P2,
-P2B, CLK1, CLKB1, CLK2 and CLKB2 on their trunks. The labels keep those names
+wells), XREG_TAP and XREG_CMP, XJOIN_BOTH and XJOIN_CLR, and the top-level
+nets PUMP_ON, P1, P1B, P2, Q2, Q2B, CLK1, CLKB1, CLK2 and CLKB2 on their
+trunks. The labels keep those names
 on the extracted netlist under a layout fault.
 
 Area
 ----
 
-The block measures 300.5 x 255.0 um, 76,638 um2 (``vpp_pump.area_um2`` from
-``signoff run`` at commit b3cb2e3), against the stretch row ``pump_area`` of
-20,000 um2. The sub-cells alone take 54,168 um2: ``wl_drivers`` 21,655,
-``pump_decap`` 17,246, ``pump_osc`` 6,967, ``pump_reg`` 3,539 (commit 17887f5),
-``pump_clk`` 2,967 and the two doublers 897 each. ``wl_drivers`` alone sets
-the block's height, and the channels, spines and the room right of
-``pump_decap`` take the rest. The stretch row gates nothing and is printed as
-missed.
+The block measures 341.5 x 310.4 um, 106,014 um2 (``vpp_pump.area_um2`` from
+``signoff run signoff/posboost.toml --only drc,lvs,pex`` at commit 8de5183),
+against the stretch row ``pump_area`` of 20,000 um2. It was 300.5 x 255.0 um,
+76,638 um2, before ``pump_join`` (commit b3cb2e3). The sub-cells alone take
+65,399 um2: ``wl_drivers`` 21,655, ``pump_decap`` 17,246, ``pump_join``
+11,231, ``pump_osc`` 6,967, ``pump_reg`` 3,539, ``pump_clk`` 2,967 and the
+two doublers 897 each. ``pump_join`` is 228 um wide, wider than the rest of
+the column, so it widens the block as well as raising the column above
+``wl_drivers``. The channels, spines and the room right of ``pump_decap`` take
+the rest. The stretch row gates nothing and is printed as missed.
 
 Start-up
 --------
@@ -169,7 +184,8 @@ following VDD, the address and WLEN at 0 V and each word line loaded by
 10.62 fF, and runs to 7 us. ``startup_us`` runs from VDD's crossing of 3.0 V
 to VPP's last entry into 4.8 to 5.4 V after which it stays inside. The table
 is from ``signoff sim signoff/posboost.toml pump_start`` on the extracted
-netlists at commit 229f3e4.
+netlists at commit 8de5183, with ``pump_join``; the start-up time at commit
+229f3e4, before it, follows in brackets.
 
 .. list-table:: pump_start, extracted
    :header-rows: 1
@@ -182,52 +198,56 @@ netlists at commit 229f3e4.
      - bursts after entry
      - forward bias (V)
    * - tt_3v0
-     - 1.544
-     - 2.544
-     - 5.068
-     - 5.059
-     - 4
-     - 0.637
-   * - tt_3v6
-     - 0.949
-     - 1.782
-     - 5.138
-     - 5.070
-     - 2
-     - 0.680
-   * - ss_3v0
-     - 1.874
-     - 2.874
-     - 5.067
-     - 5.052
-     - 3
-     - 0.574
-   * - ss_3v6
-     - 1.150
-     - 1.983
-     - 5.125
-     - 5.080
-     - 2
-     - 0.615
-   * - ff_3v0
-     - 1.264
-     - 2.264
-     - 5.065
-     - 5.052
+     - 1.605 (1.544)
+     - 2.605
+     - 5.060
+     - 5.057
      - 5
-     - 0.675
-   * - ff_3v6
-     - 0.787
-     - 1.620
-     - 5.133
+     - 0.659
+   * - tt_3v6
+     - 0.989 (0.949)
+     - 1.822
+     - 5.106
      - 5.069
-     - 2
-     - 0.733
+     - 3
+     - 0.728
+   * - ss_3v0
+     - 1.951 (1.874)
+     - 2.950
+     - 5.061
+     - 5.060
+     - 4
+     - 0.661
+   * - ss_3v6
+     - 1.199 (1.150)
+     - 2.032
+     - 5.103
+     - 5.083
+     - 3
+     - 0.698
+   * - ff_3v0
+     - 1.304 (1.264)
+     - 2.304
+     - 5.060
+     - 5.053
+     - 6
+     - 0.676
+   * - ff_3v6
+     - 0.815 (0.787)
+     - 1.648
+     - 5.109
+     - 5.098
+     - 4
+     - 0.764
 
 ``startup_time`` (at most 5 us) is met at every corner, slowest at ss_3v0
-with 1.87 us, and ``pump_start_peak`` (VPP at most 5.4 V) with 5.14 V at
-tt_3v6. ``pump_start_fwd_bias`` (at most 0.3 V) is missed at every corner
-and stands pending.
+with 1.95 us, and ``pump_start_peak`` (VPP at most 5.4 V) with 5.11 V at
+ff_3v6. ``pump_start_fwd_bias`` (at most 0.3 V) is missed at every corner
+and stands pending. With ``pump_join`` the start is 28 to 77 ns slower,
+because a burst runs on one doubler for up to seven periods of P1, and the
+peak at 3.6 V is 22 to 32 mV lower. The forward bias rose at every corner,
+by 0.001 V at ff_3v0 and up to 0.087 V at ss_3v0. How one doubler at the
+start moves the well's lag was not taken apart.
 
 Before the divider's lowest capacitor was made smaller (commit b3cb2e3), the
 same bench gave start-up times of 1.27 to 3.63 us and VPP peaks of 5.40 to
@@ -281,9 +301,9 @@ corner.
 Checks and faults
 -----------------
 
-``make check-rings`` (``posboost/checks/rings.py``) passes on the block: 423
-thick-oxide gates and 29 n-wells inside the block's own p-tap ring, and 29
-closed n-tap rings, one in each n-well. The three faults of the block, each a
+``make check-rings`` (``posboost/checks/rings.py``) passes on the block: 525
+thick-oxide gates and 30 n-wells inside the block's own p-tap ring, and 30
+closed n-tap rings, one in each n-well (commit 8de5183). The three faults of the block, each a
 patch in ``tests/faults/`` with its entry in ``signoff/posboost.toml``:
 
 .. list-table::

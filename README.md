@@ -22,7 +22,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` 
 
 `make` builds every GDS and netlist into `build/`.
 
-A cell can be given as a device list in `cells/NAME/devices.py` (`PORTS`, `DEVICES`, `LABELS`, `CAPACITORS` and `INSTANCES` of other such cells, checked by `posboost.devices`). A device's body is implied (nFETs on VSS, pFETs on VDD) unless it is a pFET that names its own well. `python -m posboost.schematic cells/NAME` writes its `NAME.sch` and `NAME.sym`, which are committed beside the list and changed only through it. A logic-like cell's `layout.py` calls `posboost.primitives.rows.block`, which gives each body net's pFETs an n-well ring of their own; `pump_reg` draws its divider beside a comparator of finger rows and a small such block, `wl_drivers` stacks eight rows on metal4 buses, and `vpp_pump` places its seven sub-cells in one p-tap ring drawn in its own top cell, joined by metal3 trunks in channels between the rows and metal4 drops (`doc/vpp_pump.rst`). A cell of instances alone, such as `vpp_pump`, lists no devices; a drawn sub-cell such as `pump_doubler` gives its ports through a symbol written by `python -m posboost.schematic --symbol cells/NAME`.
+A cell can be given as a device list in `cells/NAME/devices.py` (`PORTS`, `DEVICES`, `LABELS`, `CAPACITORS` and `INSTANCES` of other such cells, checked by `posboost.devices`). A device's body is implied (nFETs on VSS, pFETs on VDD) unless it is a pFET that names its own well. `python -m posboost.schematic cells/NAME` writes its `NAME.sch` and `NAME.sym`, which are committed beside the list and changed only through it. A logic-like cell's `layout.py` calls `posboost.primitives.rows.block`, which gives each body net's pFETs an n-well ring of their own; `pump_reg` draws its divider beside a comparator of finger rows and a small such block, `wl_drivers` stacks eight rows on metal4 buses, and `vpp_pump` places its eight sub-cells (`pump_join`, which lets the second doubler join only long bursts, among them) in one p-tap ring drawn in its own top cell, joined by metal3 trunks in channels between the rows and metal4 drops (`doc/vpp_pump.rst`). A cell of instances alone, such as `vpp_pump`, lists no devices; a drawn sub-cell such as `pump_doubler` gives its ports through a symbol written by `python -m posboost.schematic --symbol cells/NAME`.
 
 Matched analog stages are drawn with `posboost.primitives.fingers.finger_row`, which puts devices of one size side by side as the fingers of one diffusion, with a metal2 bus for each net (`prim_fingers`, described in `doc/primitives.rst`). `rows.block` spreads devices apart on long metal3 tracks, which load inner nodes heavily, so it is kept for logic.
 
