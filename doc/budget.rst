@@ -116,6 +116,58 @@ no run time, and the time of each corner was not taken apart. Together they
 now take about 6.2 CPU-minutes in ``signoff run``, and the extra runs in
 pytest about 1 more.
 
+Regulator loop with pump_join
+-----------------------------
+
+From commit 8de5183 ``reg_loop`` runs ``pump_join`` as well, ramps VPP from
+4.98 V before the bursts, and has a second form with the supply noise. Its
+rows make ``signoff run`` run the first form at the six corners and the
+second at the three 3.0 V corners, nine runs, and ``tests/test_reg_loop.py``
+runs the first form once more at tt_3v6.
+
+.. list-table:: CPU time per run on the extracted netlists, in seconds
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - corner
+     - first form
+     - second form
+   * - tt_3v0
+     - 125.2
+     - 123.1
+   * - tt_3v6
+     - 70.0
+     -
+   * - ss_3v0
+     - 110.4
+     - 107.7
+   * - ss_3v6
+     - 61.9
+     -
+   * - ff_3v0
+     - 157.4
+     - 163.5
+   * - ff_3v6
+     - 71.7
+     -
+
+The times are the user time of ``signoff sim signoff/posboost.toml reg_loop
+--corner CORNER --at noise=N --out DIR`` under ``/usr/bin/time``, four runs
+side by side, at commit 9acf71f. The nine runs take 16.5 CPU-minutes, where
+the six runs before ``pump_join`` took 3.1. The 3.0 V runs are the slowest
+because their bursts are long and both doublers run in them. Most of the
+rise is ``pump_join`` itself: at tt_3v0 one deck took 116.8 s of analysis
+time, and 53.6 s with ``pump_join`` taken out and Q2 and Q2B tied to P2 and
+P2B, although the cell has no more devices or capacitors than ``pump_osc``.
+Of the 116.8 s, the ramp before the bursts takes 12.5 s.
+
+The ``join`` bench is one transient of 1.2 us of ``pump_join`` alone. Its
+rows run it at the six corners; at tt_3v0 it took 32.6 s of user time under
+``/usr/bin/time``, so the six take about 3.3 CPU-minutes. ``pump_start`` on
+the block with ``pump_join`` took 9 min 9 s of user time for its six corners
+side by side, with other runs sharing the cores, against 5.2 CPU-minutes
+measured one corner at a time at commit 229f3e4.
+
 Word-line drivers
 -----------------
 
@@ -201,15 +253,28 @@ machine (``faults`` in ``build/signoff/posboost/report.json``).
 Projected total
 ---------------
 
-The pump benches take about 20 CPU-minutes in ``signoff run``: ``reg_trip``
-and ``reg_loop`` 6.2 of them, ``osc_cross`` 3.1 and ``pump_start`` 5.2.
-``wl_drive`` takes about 11, and pytest runs most benches once more at one
-corner. A clean clone's ``.ci/run`` at commit 8679e91 took 15 min 41 s and
-55 min 49 s of user time on the 8-core machine, while another worker's
-simulations shared the cores; its pytest took 5 min 36 s, signoff's spec
-checks 500 s and its faults 82 s. On 2 cores CI therefore needs about 28 to
-33 minutes, under the 50 minute mark. At commit 2bc42db, before
-``vpp_pump``, it took 9 min 58 s and 41 min 17 s of user time.
+The pump benches now take about 35 CPU-minutes in ``signoff run``:
+``reg_loop`` 16.5 of them, ``reg_trip`` about 3, ``join`` 3.3, ``osc_cross``
+3.1 and ``pump_start`` about 6 to 9. ``wl_drive`` takes about 11, and pytest
+runs most benches once more at one corner, one simulation at a time.
+
+``signoff run signoff/posboost.toml`` at commit 9acf71f took 11 min 29 s of
+wall time and 63 min 46 s of user time on the 8-core machine, with pytest
+running beside it, which took 8 min 33 s and 12 min 19 s of user time. At
+commit fb07f1a, before ``pump_join``, ``signoff run`` took 7 min 4 s and
+42 min 18 s of user time. A clean clone's ``.ci/run`` at commit b099e63, held
+to two cores with ``taskset -c 0,1`` at review, took 42 min 2 s and 70
+CPU-minutes: pytest 11 min 12 s, signoff's spec checks 1569 s and its faults
+248 s.
+
+The 21.5 CPU-minutes that ``signoff run`` gained run on both cores, about
+11 minutes of wall time, and pytest's run of ``reg_loop`` at tt_3v6 grew by
+about 40 s. On 2 cores CI therefore needs about 53 minutes, past the 50
+minute mark and under 60. The next piece of work shortens it: pytest's hand
+comparisons read signoff's own runs instead of simulating again (about 8 of
+pytest's 11 minutes), and ``wl_drive`` gets a shorter form (most of its 11
+CPU-minutes). Of the new lines, ``reg_loop`` is the one to shorten after
+that, since ``pump_join`` doubles its time.
 
 Hand analysis
 -------------

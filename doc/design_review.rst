@@ -342,7 +342,8 @@ regulator loop's work item four more, R25 to R28.
        phase of the edges.
      - ``reg_loop`` runs four bursts under a word line's charge every
        100 ns and prints the worst of each figure. The trip and hysteresis
-       bounds take the lag at the crossing, 8.7 mV at ff_3v6.
+       bounds take the lag at the crossing, 12.4 mV at ff_3v6 with
+       ``pump_join`` (8.7 mV with both doublers).
      - ``pump_reg_loop_peak`` and ``pump_reg_loop_ripple`` at every corner,
        and the hand sum of the burst in ``tests/test_reg_loop.py``, at
        tt_3v6 where every edge of the burst is the first doubler's.

@@ -72,7 +72,7 @@ The ``join`` bench drives the extracted cell with ideal phases at 33 MHz and
 ``benches/join.py`` prints the rises of P1 before BOTH rises, the delay from
 PUMP_ON's fall to CLR's rise, the clears within the second burst, Q2's edges
 before the join and after it, and Q2's lag behind P2. The table is from
-``signoff sim signoff/posboost.toml join`` at commit 8de5183.
+``signoff sim signoff/posboost.toml join`` at commit 9acf71f.
 
 .. list-table:: join, extracted
    :header-rows: 1

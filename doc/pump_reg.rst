@@ -226,7 +226,7 @@ commit 9968581, with the samples at tt_3v6 added) and for the finger rows:
      - 5.058 to 5.182, sigma 0.028
      - 4.948 to 5.107, sigma 0.033
      - 4.967 to 5.120, sigma 0.033
-     - at most 5.3358
+     - at most 5.3321
    * - lower trip (V)
      - 5.016 to 5.147, sigma 0.030
      - 5.010 to 5.144, sigma 0.030
@@ -238,7 +238,7 @@ commit 9968581, with the samples at tt_3v6 added) and for the finger rows:
      - 4.1 to 103.3, sigma 23.1
      - 3.36 to 3.75, sigma 0.09
      - 3.50 to 3.85, sigma 0.08
-     - at most 73.4
+     - at most 69.7
    * - comparator (uA)
      - 3.13 to 3.86
      - 3.22 to 3.99
@@ -267,12 +267,18 @@ longer depends on a ratio of small loads.
 The bounds of the rows take each term at its worst corner (the comments in
 ``signoff/posboost.toml``): one word-line droop of 12.4 mV, a rise of the
 extracted ``wl_drive`` (``doc/wl_driver.rst``); the lag at the crossing of
-8.7 mV, ``reg_loop``'s VPP at the crossing less the upper trip at ff_3v6; two
+12.4 mV, ``reg_loop``'s VPP at the crossing less the upper trip at ff_3v6
+(``signoff run`` at commit 9acf71f); two
 edges of 26.28 mV (the largest ``step_per_edge_mv``, ss_3v6, with the plate
 stage of ``doc/pump_clk.rst``); and the edge dip of 2.89 mV (the largest
 ``edge_dip_mv``, tt_3v0, before that plate stage, which brought it to
 2.43 mV). The trip and hysteresis bounds were 4.806 V, 5.345 V and 89.5 mV
-before the lag, the measured droop and the present step were taken in.
+before the lag, the measured droop and the present step were taken in, and
+5.3358 V and 73.4 mV with the lag of 8.7 mV that both doublers gave. With
+``pump_join`` only the first doubler runs at 3.6 V, the tap crosses within
+a step of 22 to 26 mV, and the lag at ff_3v6 grew to 12.4 mV (5.2 to 7.7 mV
+at the other corners), so the upper trip's bound is now 5.3321 V and the
+hysteresis's 69.7 mV.
 
 Loop
 ----
@@ -793,7 +799,7 @@ the tap under a quarter. With four equal capacitors of 15 um, VPP's start-up
 ramp of 4.5 mV/ns at ff_3v6 left the tap 0.1 V under VPP / 4 at the upper
 trip. The comparator then stopped the pump 98 ns after VPP passed 5.1 V, and
 VPP reached 5.47 V (``pump_start``, ``doc/vpp_pump.rst``). In the
-regulation bursts the lag was smaller, 8.7 mV at the crossing (the lag term
+regulation bursts the lag was smaller, 8.7 mV at the crossing (then the lag term
 of the trip bounds), since a burst moves VPP by some 100 mV only.
 
 The lowest capacitor is now 13 um square, about the tap's own capacitance
@@ -838,8 +844,8 @@ The divider's DC ratio is the legs' alone and does not change.
 The loop after the change. ``signoff run signoff/posboost.toml`` at commit
 17887f5 gave the figures below for ``reg_loop``. The lag at the crossing,
 VPP at the crossing less ``reg_trip``'s upper trip, fell from 8.7 mV to
-3.3 mV at ff_3v6, so the trip and hysteresis bounds, which take 8.7 mV, stay
-on the safe side. Over the 80 mismatch samples the trips ran from 4.981 to
+3.3 mV at ff_3v6, so the trip and hysteresis bounds, which took 8.7 mV, stayed
+on the safe side. With ``pump_join`` it is 12.4 mV, and the bounds take that. Over the 80 mismatch samples the trips ran from 4.981 to
 5.116 V and the hysteresis from 2.8 to 3.4 mV.
 
 .. list-table:: reg_loop, extracted, commit 17887f5
@@ -881,8 +887,10 @@ on the safe side. Over the 80 mismatch samples the trips ran from 4.981 to
      - 5.182
      - 0.135
 
-``pump_reg_loop_ripple`` now misses only at ss_3v6, 0.161 V against 0.15 V,
-where it missed at tt_3v6 (0.159 V) and ss_3v6 (0.192 V) before.
+``pump_reg_loop_ripple`` then missed only at ss_3v6, 0.161 V against 0.15 V,
+where it missed at tt_3v6 (0.159 V) and ss_3v6 (0.192 V) before. With
+``pump_join`` (commit 8de5183) it is met at every corner, 0.105 V at the
+worst (The second doubler, below).
 
 Against the hand figures
 ------------------------
@@ -892,8 +900,13 @@ adds the terms of the burst of the largest peak-to-peak from printed figures:
 the hysteresis and the lag from the tap's levels and VPP at the crossing,
 one ``step_per_edge_mv`` for the crossing edge and each edge after it, the
 droop over the start delay, and ``edge_dip_mv``. The sum must lie within 25%
-of ``burst_pp_v``. With the figures of the runs above it is 163 mV against
-160 mV. The same file holds the comparator's delay at tt_3v0 against
+of ``burst_pp_v``. With both doublers running (commit 17887f5) it was 163 mV
+against 160 mV. With ``pump_join`` the second doubler stays still at tt_3v6,
+so every edge of the burst is the first doubler's, and ``step_per_edge_mv``
+(22.68 mV, the step of one doubler's edge) applies to each: the sum is
+121.0 mV against 93.0 mV (commit 8de5183). The sum counts the whole crossing
+edge, of which only the part after the crossing adds to the peak, and with
+one doubler's edges 12 ns apart that part is a larger share of the burst. The same file holds the comparator's delay at tt_3v0 against
 sqrt(2 C dV / (Gm s)), as described under Loop, within 0.7 to 1.4 times.
 Both have cases for a figure off by two, two terms swapped, and a missing or
 garbled figure.
