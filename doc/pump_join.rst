@@ -159,6 +159,15 @@ stops of 3 and 29 ns came while it had not joined yet.
 
 Logic devices are nFET 1/0.5 and pFET 2/0.5, and the NAND pFETs 1/0.5.
 
+The plates behind the latch. The ``osc`` and ``osc_cross`` benches drive
+``pump_clk`` from ``pump_osc`` directly, so their crossing rows do not see
+``pump_join``. In a scratch copy of ``osc_cross`` with ``pump_join`` between
+the two, PUMP_ON high throughout and 420 ns long, on the extracted netlists of
+commit 9acf71f without mismatch, the higher plate of the second doubler stayed
+at 0.4379, 0.4900 and 0.5238 of VDD after the join at ff_3v6, tt_3v0 and
+ss_3v0, within 0.002 of the first doubler's in the same runs. The deck was
+not kept, and no mismatch samples were run with ``pump_join``.
+
 Layout
 ------
 
