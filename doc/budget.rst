@@ -267,14 +267,19 @@ to two cores with ``taskset -c 0,1`` at review, took 42 min 2 s and 70
 CPU-minutes: pytest 11 min 12 s, signoff's spec checks 1569 s and its faults
 248 s.
 
-The 21.5 CPU-minutes that ``signoff run`` gained run on both cores, about
-11 minutes of wall time, and pytest's run of ``reg_loop`` at tt_3v6 grew by
-about 40 s. On 2 cores CI therefore needs about 53 minutes, past the 50
-minute mark and under 60. The next piece of work shortens it: pytest's hand
-comparisons read signoff's own runs instead of simulating again (about 8 of
-pytest's 11 minutes), and ``wl_drive`` gets a shorter form (most of its 11
-CPU-minutes). Of the new lines, ``reg_loop`` is the one to shorten after
-that, since ``pump_join`` doubles its time.
+A clean clone's ``.ci/run`` at commit 5ecbc15, with an empty HOME and held to
+two cores with ``taskset -c 0,1``, took 39 min 45 s of wall time and 69.3
+CPU-minutes of user time: pytest 7 min 41 s, signoff's spec checks 1640 s and
+its faults 259 s, with SIGNOFF OPEN. Against the review's run of b099e63 the
+spec checks grew by 71 s and the faults by 11 s, where the 21.5 CPU-minutes
+that ``signoff run`` gained on 8 cores suggested about 11 minutes, and pytest
+took 3 min 31 s less with the same tests and one longer ``reg_loop`` run.
+Neither difference was taken apart; the two runs were on different machines
+and days. CI stays under the 50 minute mark with 10 minutes to spare.
+The next piece of work shortens it further: pytest's hand comparisons read
+signoff's own runs instead of simulating again, and ``wl_drive`` gets a
+shorter form. Of the new lines, ``reg_loop`` is the one to shorten after that,
+since ``pump_join`` doubles its time.
 
 Hand analysis
 -------------

@@ -49,17 +49,18 @@ P2B from P2. BOTH rises a few gate delays after a rise of P1, a quarter
 period away from P2's edges, so the latch opens while P2 is steady. When the
 latch opens the second doubler takes up P2's state at once, which can give
 one edge out of quadrature. The latch adds three gate delays to the second
-doubler's phase, about 0.5 ns.
+doubler's phase, 0.42 to 0.76 ns over the corners (``join``, below).
 
 The clear. The counter and BOTH are cleared by CLR, which follows RUN's fall
 only after a delay: a node F is held low by an nFET while RUN is high and is
 charged through a 0.42/20 pFET once RUN falls, with three 4/1 nFET
-capacitors on it. CLR rises when F passes the threshold of its inverter, 46
-to 111 ns after the stop at the six corners. A
-low pulse of PUMP_ON shorter than that delay, such as chatter of the
-comparator under supply noise, neither clears the count nor closes the
+capacitors on it. CLR rises when F passes the threshold of its inverter,
+46 to 111 ns after the stop at the six corners. A low pulse of PUMP_ON
+shorter than that delay, such as chatter of the comparator under supply
+noise, neither clears the count nor closes the
 latch, and the second doubler keeps running through it. A stop between two
-bursts in regulation is some hundreds of nanoseconds, well past the delay.
+bursts in regulation at 3.6 V lasts 189 ns or more in ``reg_loop``, past the
+delay, so a second doubler that joined at start-up leaves there.
 The latch closes only at a clear, when the oscillator has long stopped, so
 it never closes during an edge of P2.
 
