@@ -690,16 +690,16 @@ The count rule was chosen. At 3.6 V it gives the same bursts as the supply
 rule, three edges after the crossing where both doublers gave five or six,
 and ``pump_reg_loop_ripple`` is met at every corner with 0.105 V at the
 worst, ss_3v6. At 3.0 V both doublers run as before. The bursts there last
-250 to 340 ns, and the second doubler joins near their end, after 2 to 15 of
-its own edges; the peak-to-peak stays within 6 mV of the design before. The
+250 to 340 ns, and the second doubler joins near their end and makes 2 to 15
+edges in each; the peak-to-peak stays within 6 mV of the design before. The
 loop delay grows at 3.6 V and at tt_3v0 and ss_3v0, because with one doubler
 VPP rises half as fast through the crossing, and the comparator's delay goes
 with the inverse square root of the slope. Neither the supply rule nor a
 second trip fits the comparator's 5 uA, which the count rule does not touch,
 and the count rule compares no level, so noise on VDD cannot move where it
 switches. Under the 300 mV of supply noise PUMP_ON did not chatter in the
-worst burst at any 3.0 V corner, and VPP's least value fell by at most
-4 mV. At ff_3v0 with the noise one PUMP_ON pulse of 34 ns came among the
+worst burst at any 3.0 V corner, and VPP's least value was 5.007 V at the
+lowest, 3 to 10 mV under the first form's. At ff_3v0 with the noise one PUMP_ON pulse of 34 ns came among the
 first eight bursts, and the second doubler made two edges in it, since the
 stop before it was too short to clear ``pump_join``. Its cost is area (a row of 11,231 um2 in ``vpp_pump``) and the
 running current above.
