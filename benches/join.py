@@ -42,20 +42,19 @@ def main():
     if not len(starts) or not len(falls):
         sys.exit("join.py: PUMP_ON has no first burst and stop")
     start, fall = starts[0], falls[0]
-    end = falls[0]
 
-    joined = both[both_up & (both > start) & (both < end)]
+    joined = both[both_up & (both > start) & (both < fall)]
     if len(joined):
         join = joined[0]
         count = int(((p1 > start) & (p1 <= join) & p1_up).sum())
-        passed = q2[(q2 > join) & (q2 < end)]
+        passed = q2[(q2 > join) & (q2 < fall)]
         lags = [edge - p2[p2 <= edge][-1] for edge in passed if (p2 <= edge).any()]
         print(f"count = {count}")
         print(f"joined_edges = {len(passed)}")
         if lags:
             print(f"q2_lag_ns = {np.median(lags) * 1e9:.3f}")
     else:
-        join = end
+        join = fall
         print("count = 0")
         print("joined_edges = 0")
     print(f"held_edges = {int(((q2 > start) & (q2 < join)).sum())}")

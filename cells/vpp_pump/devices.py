@@ -2,7 +2,8 @@
 
 The oscillator runs while PUMP_ON is high, the plate drivers drive two doublers 90 degrees apart onto VPP,
 the second only once pump_join has counted a long burst, pump_decap holds VPP, pump_reg compares VPP / 4
-with VREF, and wl_drivers decodes A[2:0] with WLEN onto the eight word lines at VPP. cells/vpp_pump/layout.py draws the same instances inside one p-tap ring.
+with VREF, and wl_drivers decodes A[2:0] with WLEN onto the eight word lines at VPP. cells/vpp_pump/layout.py
+draws the same instances inside one p-tap ring.
 """
 
 PORTS = "VDD VSS VREF EN A0 A1 A2 WLEN " + " ".join(f"WL{row}" for row in range(8)) + " VPP"
