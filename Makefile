@@ -45,13 +45,14 @@ hand-check:
 	rm -rf build/hand
 	$(PYTHON) -m posboost.analysis.report build/hand/hand_analysis.rst build/hand/runs
 
-# pending is printed whatever the verdict, and the target fails if pytest, the ring check, the hand analysis or signoff did
+# signoff runs first, because pytest's hand comparisons read its runs in build/signoff/; pending is printed
+# whatever the verdict, and the target fails if signoff, pytest, the ring check or the hand analysis did
 test:
 	status=0; \
+	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory check-rings || status=1; \
 	$(MAKE) --no-print-directory hand-check || status=1; \
-	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "open items (signoff/pending):"; \
 	cat signoff/pending || status=1; \
 	exit $$status

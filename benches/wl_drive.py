@@ -1,12 +1,15 @@
-"""wl_drive's word-line figures, from the waveforms of three wl_drivers on VPP held at 4.8, 5.1 and 5.4 V.
+"""wl_drive's word-line figures, from the waveforms of one wl_drivers on a VPP that steps from 4.8 V to 5.1 V
+and 5.4 V between pulses.
 
-Each WLEN pulse selects the row that A[2:0] gives at its rise. The pulse's window runs from the end of the
-previous one (the run's start for the first) to 1 ns before the next address change, or for the last
-pulse to 1 ns before the time where the next change would come. Its charge is taken from 1 ns before
-WLEN's rise to the window's end. The idle current is the mean over the run's last 20 ns, which must start
-well after the last pulse, since the source currents ring for a while after a word line falls. The gate
-oxides are those of every device in the device lists of wl_drivers and of the cells it instantiates, so
-the probes follow the cells.
+Each WLEN pulse selects the row that A[2:0] gives at its rise, on the VPP of that moment, which must be one
+of the three levels. The pulses on 4.8 V must select every row once, and those levels give the timing;
+each of the others needs at least one pulse. A pulse's window runs from the end of the previous one (the
+run's start for the first) to 1 ns before the next address change, or for the last pulse to 1 ns before
+the time where the next change would come. Its charge is taken from 1 ns before WLEN's rise to the
+window's end, over which VPP must stay within 1 mV. The idle current is the mean over the run's last
+20 ns, on 5.4 V, which must start well after the last pulse, since the source current rings for a while
+after a word line falls. The gate oxides are those of every device in the device lists of wl_drivers and
+of the cells it instantiates, so the probes follow the cells.
 
 An edge of the selected word line that does not come within its window prints failing values: the run's
 length for a delay or a transition time. The levels at 8 ns and 20 ns are read as they are, so a line that
@@ -29,21 +32,18 @@ SCRIPT = "wl_drive.py"
 FILE = "wl_drive.txt"
 CELLS = ROOT / "cells"
 BLOCK = "wl_drivers"
-# the deck's instances x<side>, on VPP of 4.8 V, 5.1 V and 5.4 V, and the figure of each one's charge
-CHARGES = {"lo": "charge_48_pc", "mid": "charge_pc", "hi": "charge_54_pc"}
-SHARED = {"VDD", "VSS", "WLEN"}                 # with the address, the nodes that the three share
+INSTANCE = "xdrv"
+SOURCE = "i(vvpp)"
+# VPP's levels, each with the figure of its charge; the lowest gives the timing and the highest the idle current
+CHARGES = {4.8: "charge_48_pc", 5.1: "charge_pc", 5.4: "charge_54_pc"}
+RISE_LEVEL = 5.1
+LEVEL_TOLERANCE = 5e-3
+FLAT = 1e-3
 ROW_END = 15e-9       # from WLEN's fall to the next address change in benches/wl_drive.sp
 SETTLE = 55e-9        # from the last WLEN fall to the idle window
 IDLE = 20e-9
 MARGIN = 1e-9
 SAMPLES = (8e-9, 20e-9)
-
-
-def node(port, side):
-    """The deck's node on one port of x<side>: vdd or a0, and vpp_lo or wl3_lo for its own."""
-    if port in SHARED or re.fullmatch(r"A\d+", port):
-        return port.lower()
-    return f"{port.lower()}_{side}"
 
 
 def terminals(cell, path, outer):
@@ -87,42 +87,60 @@ def read():
     ports = devices.load(CELLS / BLOCK)[0]
     address = sorted((port for port in ports if re.fullmatch(r"A\d+", port)), key=lambda port: int(port[1:]))
     lines = sorted((port for port in ports if re.fullmatch(r"WL\d+", port)), key=lambda port: int(port[2:]))
-    oxides = {side: terminals(BLOCK, f"x{side}", {port: f"v({node(port, side)})" for port in ports})
-              for side in CHARGES}
-    names = ["time", "v(wlen)"] + [f"v({port.lower()})" for port in address] + [f"i(v{side})" for side in CHARGES]
-    names += [f"v({node(line, side)})" for side in CHARGES for line in ["VPP"] + lines]
-    names += [probe for listed in oxides.values() for device in listed for probe in device[1:]]
+    oxides = terminals(BLOCK, INSTANCE, {port: f"v({port.lower()})" for port in ports})
+    names = ["time", "v(wlen)", "v(vpp)", SOURCE] + [f"v({port.lower()})" for port in address]
+    names += [f"v({line.lower()})" for line in lines]
+    names += [probe for device in oxides for probe in device[1:]]
     names = list(dict.fromkeys(names))
     spelled = spelling(names)
     waves, vdd = load(SCRIPT, FILE, list(dict.fromkeys(spelled.values())))
     return {name: waves[spelled[name]] for name in names}, vdd, address, lines, oxides
 
 
+def level(vpp):
+    """The level of CHARGES that vpp is, or None."""
+    near = [value for value in CHARGES if abs(vpp - value) <= LEVEL_TOLERANCE]
+    return near[0] if near else None
+
+
 def pulses(waves, vdd, address, rows):
-    """(row, rise, fall, window start, window end) of each WLEN pulse."""
-    time = waves["time"]
+    """(row, VPP level, rise, fall, window start, window end) of each WLEN pulse."""
+    time, vpp = waves["time"], waves["v(vpp)"]
     edges, rising, _ = crossings(time, waves["v(wlen)"], vdd / 2)
     rises, falls = edges[rising], edges[~rising]
-    if len(rises) != rows or len(falls) != rows or not (falls > rises).all() or not (rises[1:] > falls[:-1]).all():
-        sys.exit(f"{SCRIPT}: WLEN must pulse {rows} times from low, once for each row; it rises {len(rises)} "
-                 f"and falls {len(falls)} times")
+    if not len(rises) or len(falls) != len(rises) or not (falls > rises).all() or not (rises[1:] > falls[:-1]).all():
+        sys.exit(f"{SCRIPT}: WLEN must pulse from low; it rises {len(rises)} and falls {len(falls)} times")
     changes = np.sort(np.concatenate([crossings(time, waves[f"v({port.lower()})"], vdd / 2)[0] for port in address]))
     selected = [sum(int(np.interp(rise, time, waves[f"v({port.lower()})"]) > vdd / 2) << bit
                     for bit, port in enumerate(address)) for rise in rises]
-    if sorted(selected) != list(range(rows)):
-        sys.exit(f"{SCRIPT}: the pulses select rows {selected}, and each of the {rows} rows must be selected once")
+    levels = [level(float(np.interp(rise, time, vpp))) for rise in rises]
+    if None in levels:
+        rise = rises[levels.index(None)]
+        sys.exit(f"{SCRIPT}: VPP is {np.interp(rise, time, vpp):.4f} V at WLEN's rise at {rise * 1e9:.1f} ns, "
+                 f"not one of {', '.join(f'{value:g}' for value in CHARGES)} V")
+    lowest = min(CHARGES)
+    timed = sorted(row for row, value in zip(selected, levels) if value == lowest)
+    if timed != list(range(rows)):
+        sys.exit(f"{SCRIPT}: the pulses on {lowest:g} V select rows {timed}, and each of the {rows} rows must be "
+                 "selected once")
+    if missing := [value for value in CHARGES if value not in levels]:
+        sys.exit(f"{SCRIPT}: no pulse on VPP of {', '.join(f'{value:g}' for value in missing)} V")
     if time[-1] - falls[-1] < SETTLE + IDLE - MARGIN:
         sys.exit(f"{SCRIPT}: the run ends {(time[-1] - falls[-1]) * 1e9:.1f} ns after the last WLEN fall, and the "
                  f"idle window needs {(SETTLE + IDLE) * 1e9:g} ns")
 
     found, start = [], time[0]
-    for row, rise, fall in zip(selected, rises, falls):
+    for row, value, rise, fall in zip(selected, levels, rises, falls):
         after = changes[changes > fall]
         end = (after[0] if len(after) else fall + ROW_END) - MARGIN
         if not rise + SAMPLES[-1] < end:
             sys.exit(f"{SCRIPT}: the address changes {(end + MARGIN - rise) * 1e9:.1f} ns after WLEN's rise at "
                      f"{rise * 1e9:.1f} ns")
-        found.append((row, rise, fall, start, end))
+        inside = vpp[(time >= rise - MARGIN) & (time <= end)]
+        if inside.max() - inside.min() > FLAT:
+            sys.exit(f"{SCRIPT}: VPP moves by {(inside.max() - inside.min()) * 1e3:.1f} mV within the pulse at "
+                     f"{rise * 1e9:.1f} ns")
+        found.append((row, value, rise, fall, start, end))
         start = end
     return found
 
@@ -163,11 +181,14 @@ def figures(waves, vdd, address, lines, oxides):
     found = pulses(waves, vdd, address, len(lines))
     result = {}
 
-    # timing and levels at 4.8 V
-    vpp = float(np.median(waves[f"v({node('VPP', 'lo')})"]))
+    # timing and levels on the lowest VPP
+    lowest = min(CHARGES)
     timing = []
-    for row, rise, fall, _, end in found:
-        line = waves[f"v({node(lines[row], 'lo')})"]
+    for row, value, rise, fall, _, end in found:
+        if value != lowest:
+            continue
+        vpp = float(np.interp(rise, time, waves["v(vpp)"]))
+        line = waves[f"v({lines[row].lower()})"]
         timing.append(edges(time, line, vpp, rise, fall, end))
         timing[-1] |= {f"wl_{delay * 1e9:g}ns_v": float(np.interp(rise + delay, time, line)) for delay in SAMPLES}
     for name in ("delay_ns", "delay_fall_ns", "rise_ns", "fall_ns"):
@@ -176,25 +197,29 @@ def figures(waves, vdd, address, lines, oxides):
         name = f"wl_{delay * 1e9:g}ns_v"
         result[name] = min(one[name] for one in timing)
 
-    # charge from each VPP source, over the pulse
-    for side, name in CHARGES.items():
-        drawn = -waves[f"i(v{side})"]
-        result[name] = max(integral(time, drawn, rise - MARGIN, end) for _, rise, _, _, end in found) * 1e12
+    # charge from VPP over each pulse, the largest on each level
+    drawn = -waves[SOURCE]
+    for value, name in CHARGES.items():
+        result[name] = max(integral(time, drawn, rise - MARGIN, end)
+                           for _, on, rise, _, _, end in found if on == value) * 1e12
     # the rise alone at 5.1 V, up to WLEN's fall, for the pump's droop on one word line
-    drawn = -waves["i(vmid)"]
-    result["charge_rise_pc"] = max(integral(time, drawn, rise - MARGIN, fall) for _, rise, fall, _, _ in found) * 1e12
-    result["idle_na"] = integral(time, -waves["i(vhi)"], time[-1] - IDLE, time[-1]) / IDLE * 1e9
+    result["charge_rise_pc"] = max(integral(time, drawn, rise - MARGIN, fall)
+                                   for _, on, rise, fall, _, _ in found if on == RISE_LEVEL) * 1e12
 
-    # unselected lines either way from 0 V, and gate oxides, every instance
+    # the idle current on the highest level, after the ringing of the last pulse
+    quiet = waves["v(vpp)"][time >= time[-1] - IDLE]
+    if level(float(quiet.min())) != max(CHARGES) or quiet.max() - quiet.min() > FLAT:
+        sys.exit(f"{SCRIPT}: VPP is not held at {max(CHARGES):g} V over the idle window")
+    result["idle_na"] = integral(time, drawn, time[-1] - IDLE, time[-1]) / IDLE * 1e9
+
+    # unselected lines either way from 0 V, and gate oxides
     disturb = []
-    for side in CHARGES:
-        for row, _, _, start, end in found:
-            inside = (time >= start) & (time <= end)
-            disturb += [np.abs(waves[f"v({node(line, side)})"][inside]).max()
-                        for other, line in enumerate(lines) if other != row]
+    for row, _, _, _, start, end in found:
+        inside = (time >= start) & (time <= end)
+        disturb += [np.abs(waves[f"v({line.lower()})"][inside]).max() for other, line in enumerate(lines) if other != row]
     result["disturb_v"] = max(disturb)
     result["oxide_max_v"] = max(np.abs(waves[gate] - waves[other]).max()
-                                for listed in oxides.values() for _, gate, *others in listed for other in others)
+                                for _, gate, *others in oxides for other in others)
     return result
 
 

@@ -4,17 +4,16 @@ a DC sweep of the schematic, the divider's 4:1, and the divider current against 
 The comparator trips where its output stage balances, not where the pair does, so its trips sit some 50 mV
 under 4 x VREF; the DC sweep of the schematic netlist gives that offset without the layout's wiring."""
 
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import runs
 from posboost.analysis import devices, kit, ngspice
-from printed import figure, figures, simulate
+from runs import figure
 
 ROOT = Path(__file__).resolve().parents[1]
-LAYOUT = ROOT / "build" / "gds" / "pump_reg.gds"
 CORNER = "tt_3v0"
 VREF = 1.275
 LEGS = 4
@@ -28,16 +27,24 @@ HALF = 0.005
 RATIO = 0.002
 CURRENT = 0.05
 
-SAMPLE = ("reg_trip tt_3v0: idiv_ua={idiv}, icmp_on_ua=3.4434, icmp_off_ua=2.1834, icmp_ua=3.4434, "
-          "trip_high_v={high}, trip_low_v={low}, hysteresis_v={hyst}, tap_high_v={tap_high}, tap_low_v={tap_low}, "
-          "pump_on_edges=2\nNot a sign-off. Extracted netlists; runs in build/signoff/posboost.sim.reg_trip/spec\n")
+SAMPLE = """\
+idiv_ua = {idiv}
+icmp_ua = 3.4434
+trip_high_v = {high}
+trip_low_v = {low}
+hysteresis_v = {hyst}
+tap_high_v = {tap_high}
+tap_low_v = {tap_low}
+pump_on_edges = 2
+"""
 
 
 def sample(high=5.1152, low=5.0852, hyst=None, tap_high=None, tap_low=None, idiv=0.46049):
     hyst = high - low if hyst is None else hyst
     tap_high = high / LEGS if tap_high is None else tap_high
     tap_low = low / LEGS if tap_low is None else tap_low
-    return SAMPLE.format(idiv=idiv, high=high, low=low, hyst=hyst, tap_high=tap_high, tap_low=tap_low)
+    text = SAMPLE.format(idiv=idiv, high=high, low=low, hyst=hyst, tap_high=tap_high, tap_low=tap_low)
+    return runs.parse(text, "sample")
 
 
 def leg_current(tmp_path):
@@ -67,9 +74,8 @@ def schematic_centre(tmp_path):
     return sum(trips) / 2
 
 
-def misses(output, hand_current, hand_centre=LEGS * VREF):
+def misses(found, hand_current, hand_centre=LEGS * VREF):
     """What differs from the hand figures, as text; empty when all agree."""
-    found = figures(output, "reg_trip", CORNER)
     high, low, hyst = (figure(found, name) for name in ("trip_high_v", "trip_low_v", "hysteresis_v"))
     tap_high, tap_low = figure(found, "tap_high_v"), figure(found, "tap_low_v")
     current = figure(found, "idiv_ua")
@@ -94,9 +100,9 @@ def misses(output, hand_current, hand_centre=LEGS * VREF):
 
 
 def test_trips_and_divider_match_hand(tmp_path):
-    output = simulate("reg_trip", CORNER, LAYOUT)
-    wrong = misses(output, leg_current(tmp_path), schematic_centre(tmp_path))
-    assert not wrong, "\n".join(wrong) + "\n" + output
+    found = runs.read("reg_trip", CORNER)
+    wrong = misses(found, leg_current(tmp_path), schematic_centre(tmp_path))
+    assert not wrong, "\n".join(wrong) + f"\n{found}"
 
 
 def test_leg_current_at_tt_3v0(tmp_path):
@@ -140,18 +146,12 @@ def test_hysteresis_that_is_not_the_difference_fails():
 
 
 def test_missing_figure_fails():
-    output = sample().replace("tap_low_v=1.2713, ", "")
+    found = sample()
+    del found["tap_low_v"]
     with pytest.raises(ValueError, match="tap_low_v is missing"):
-        misses(output, 0.4605)
+        misses(found, 0.4605)
 
 
 def test_garbled_figure_fails():
-    output = sample().replace("idiv_ua=0.46049", "idiv_ua=0.46O49")
     with pytest.raises(ValueError, match="not a number"):
-        misses(output, 0.4605)
-
-
-def test_missing_layout_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(sys.modules[__name__], "LAYOUT", tmp_path / "pump_reg.gds")
-    with pytest.raises(pytest.fail.Exception, match="make gds"):
-        test_trips_and_divider_match_hand(tmp_path)
+        misses(sample(idiv="0.46O49"), 0.4605)

@@ -3,22 +3,18 @@ comparator's delay against the input pair's current integrated on XA, and the di
 while VPP moves faster than the legs can follow."""
 
 import math
-import sys
 from pathlib import Path
 
 import pytest
 
+import runs
 from posboost.analysis import devices, kit, ngspice
-from printed import figure, figures, simulate
-
-ROOT = Path(__file__).resolve().parents[1]
-LAYOUT = ROOT / "build" / "gds" / "pump_reg.gds"
-TRIP_RUN = ROOT / "build" / "signoff" / "posboost.sim.reg_trip" / "spec" / "reg_trip"
+from runs import figure
 
 # the ripple at the corner where the edges are typical of 3.6 V, and the delay at the typical corner; at
 # 3.6 V pump_join keeps the second doubler still, so every edge of the burst is the first doubler's
 RIPPLE_CORNER = "tt_3v6"
-RIPPLE_RUN = f"{RIPPLE_CORNER} noise=0"
+RIPPLE_RUN = f"{RIPPLE_CORNER}_noise_0"
 DELAY_CORNER = "tt_3v0"
 RIPPLE = 0.25
 
@@ -36,20 +32,32 @@ DIVIDER_FREQUENCIES = (1e6, 1e7)
 DIVIDER_RATIO = 0.25
 DIVIDER_TOLERANCE = 0.04
 
-LOOP_SAMPLE = ("reg_loop tt_3v6 noise=0: bursts=4, edges_after_trip=3, loop_delay_ns=37.548, burst_pp_v={pp}, "
-               "vpp_peak_v=5.1397, vpp_least_v=5.0346, vpp_at_crossing_v=5.0755, pp_edges={edges}, "
-               "pp_start_delay_ns=78.171, pp_start_droop_mv={droop}, pp_vpp_at_crossing_v={cross}, "
-               "pp_pump_on_edges=2, tap_trip_v=1.2678, tap_trip_low_v=1.2655, join_static_ua=0.0003, "
-               "join_running_ua=56.769, clocks_static_ua=-0.0011, clocks_running_ua=503.26\n")
-DOUBLER_SAMPLE = "doubler tt_3v6: step_per_edge_mv={step}, edge_dip_mv={dip}, freq_mhz=41.7\n"
-TRIP_SAMPLE = ("reg_trip tt_3v0: trip_high_v=5.051, trip_low_v=5.0475, tap_high_v=1.2627, tap_low_v=1.2619, "
-               "cmp_delay_ns={delay}, tap_slope_mv_ns={slope}, xa_swing_mv={swing}\n")
+LOOP_SAMPLE = """\
+bursts = 4
+burst_pp_v = {pp}
+vpp_at_crossing_v = 5.0755
+pp_edges = {edges}
+pp_start_droop_mv = {droop}
+pp_vpp_at_crossing_v = {cross}
+tap_trip_v = 1.2678
+tap_trip_low_v = 1.2655
+"""
+DOUBLER_SAMPLE = """\
+step_per_edge_mv    =  {step}
+freq_mhz            =  4.14846e+01
+edge_dip_mv = {dip}
+"""
+TRIP_SAMPLE = """\
+trip_high_v = 5.051
+trip_low_v = 5.0475
+cmp_delay_ns = {delay}
+tap_slope_mv_ns = {slope}
+xa_swing_mv = {swing}
+"""
 
 
-def ripple_terms(loop_output, doubler_output):
-    """The burst's ripple and the terms of its hand sum, in V."""
-    loop = figures(loop_output, "reg_loop", RIPPLE_RUN)
-    pump = figures(doubler_output, "doubler", RIPPLE_CORNER)
+def ripple_terms(loop, pump):
+    """The burst's ripple and the terms of its hand sum, in V, from reg_loop's and doubler's figures."""
     upper, lower = figure(loop, "tap_trip_v"), figure(loop, "tap_trip_low_v")
     terms = {
         "hysteresis": 4 * (upper - lower),
@@ -61,8 +69,8 @@ def ripple_terms(loop_output, doubler_output):
     return figure(loop, "burst_pp_v"), terms
 
 
-def ripple_misses(loop_output, doubler_output):
-    measured, terms = ripple_terms(loop_output, doubler_output)
+def ripple_misses(loop, pump):
+    measured, terms = ripple_terms(loop, pump)
     hand = sum(terms.values())
     if abs(measured / hand - 1) > RIPPLE:
         parts = ", ".join(f"{name} {value * 1e3:.1f}" for name, value in terms.items())
@@ -99,9 +107,8 @@ def comparator_point(corner, folder, cells, vpp):
     return bias, admittance.imag / (2 * math.pi * PROBE_FREQUENCY)
 
 
-def delay_misses(trip_output, transconductance, capacitance):
+def delay_misses(found, transconductance, capacitance):
     """The comparator's delay against sqrt(2 C dV / (Gm s)), Gm the pair's transconductance into XA."""
-    found = figures(trip_output, "reg_trip", DELAY_CORNER)
     measured = figure(found, "cmp_delay_ns") * 1e-9
     slope = figure(found, "tap_slope_mv_ns") * 1e6
     swing = figure(found, "xa_swing_mv") * 1e-3
@@ -146,30 +153,25 @@ def corner_named(name):
 
 
 def test_burst_ripple_matches_its_terms():
-    loop = simulate("reg_loop", RIPPLE_CORNER, LAYOUT)
-    pump = simulate("doubler", RIPPLE_CORNER, LAYOUT)
+    loop = runs.read("reg_loop", RIPPLE_RUN)
+    pump = runs.read("doubler", RIPPLE_CORNER)
     wrong = ripple_misses(loop, pump)
-    assert not wrong, "\n".join(wrong) + "\n" + loop
+    assert not wrong, "\n".join(wrong) + f"\n{loop}"
 
 
-@pytest.fixture(scope="module")
-def trip_output():
-    return simulate("reg_trip", DELAY_CORNER, LAYOUT)
-
-
-def test_comparator_delay_matches_hand(tmp_path, trip_output):
-    output = trip_output
-    found = figures(output, "reg_trip", DELAY_CORNER)
-    cells = (TRIP_RUN / DELAY_CORNER / "cells.spice").read_text()
+def test_comparator_delay_matches_hand(tmp_path):
+    found = runs.read("reg_trip", DELAY_CORNER)
+    cells = (runs.folder("reg_trip", DELAY_CORNER) / "cells.spice").read_text()
     corner = corner_named(DELAY_CORNER)
     bias, capacitance = comparator_point(corner, tmp_path, cells, figure(found, "trip_high_v") - 0.002)
     gm, _ = pair_gm(corner, tmp_path, bias["tap"], bias["cs"], bias["xa"])
-    wrong = delay_misses(output, FINGERS * gm / 2, capacitance)
-    assert not wrong, "\n".join(wrong) + "\n" + output
+    wrong = delay_misses(found, FINGERS * gm / 2, capacitance)
+    assert not wrong, "\n".join(wrong) + f"\n{found}"
 
 
-def test_divider_follows_vpp_at_speed(tmp_path, trip_output):
-    cells = (TRIP_RUN / DELAY_CORNER / "cells.spice").read_text()
+def test_divider_follows_vpp_at_speed(tmp_path):
+    runs.read("reg_trip", DELAY_CORNER)
+    cells = (runs.folder("reg_trip", DELAY_CORNER) / "cells.spice").read_text()
     ratios = divider_ratios(corner_named(DELAY_CORNER), tmp_path, cells)
     wrong = divider_misses(ratios)
     assert not wrong, "\n".join(wrong)
@@ -190,11 +192,11 @@ def test_divider_cases(ratios, fails):
 # the figures of reg_loop and doubler at tt_3v6 on the rebuilt loop: 93.0 mV against a hand sum of 121.0 mV,
 # which counts the whole of the crossing edge
 def loop_sample(pp=0.09301, edges=4, droop=16.429, cross=5.0755):
-    return LOOP_SAMPLE.format(pp=pp, edges=edges, droop=droop, cross=cross)
+    return runs.parse(LOOP_SAMPLE.format(pp=pp, edges=edges, droop=droop, cross=cross), "sample")
 
 
 def doubler_sample(step=22.677, dip=0.345):
-    return DOUBLER_SAMPLE.format(step=step, dip=dip)
+    return runs.parse(DOUBLER_SAMPLE.format(step=step, dip=dip), "sample")
 
 
 def test_ripple_sample_agrees():
@@ -211,8 +213,10 @@ def test_ripple_with_step_and_dip_swapped_fails():
 
 
 def test_ripple_missing_figure_fails():
+    found = loop_sample()
+    del found["pp_start_droop_mv"]
     with pytest.raises(ValueError, match="pp_start_droop_mv is missing"):
-        ripple_misses(loop_sample().replace("pp_start_droop_mv=16.429, ", ""), doubler_sample())
+        ripple_misses(found, doubler_sample())
 
 
 def test_ripple_garbled_figure_fails():
@@ -222,7 +226,7 @@ def test_ripple_garbled_figure_fails():
 
 # the figures of the run at commit 719a4a3: 26.2 ns at 0.843 mV/ns with XA falling 353 mV
 def trip_sample(delay=26.199, slope=0.8433, swing=352.68):
-    return TRIP_SAMPLE.format(delay=delay, slope=slope, swing=swing)
+    return runs.parse(TRIP_SAMPLE.format(delay=delay, slope=slope, swing=swing), "sample")
 
 
 # the pair's Gm and XA's capacitance at that point: two fingers' 9.39 uS, and 15.4 fF
@@ -243,8 +247,10 @@ def test_delay_with_slope_and_swing_swapped_fails():
 
 
 def test_delay_missing_figure_fails():
+    found = trip_sample()
+    del found["xa_swing_mv"]
     with pytest.raises(ValueError, match="xa_swing_mv is missing"):
-        delay_misses(trip_sample().replace(", xa_swing_mv=352.68", ""), GM, C)
+        delay_misses(found, GM, C)
 
 
 def test_delay_garbled_figure_fails():
@@ -254,9 +260,3 @@ def test_delay_garbled_figure_fails():
 
 def test_delay_negative_term_fails():
     assert delay_misses(trip_sample(swing=-352.68), GM, C)
-
-
-def test_missing_layout_fails(monkeypatch):
-    monkeypatch.setattr(sys.modules[__name__], "LAYOUT", ROOT / "build" / "gds" / "nokit.gds")
-    with pytest.raises(pytest.fail.Exception, match="make gds"):
-        test_burst_ripple_matches_its_terms()

@@ -2,16 +2,14 @@
 charge that one word-line pulse draws from VPP, each with the extracted wiring of row 0's nodes."""
 
 import re
-import sys
 from pathlib import Path
 
 import pytest
 
+import runs
 from posboost.analysis import devices, kit, sizing
-from printed import figure, figures, simulate
+from runs import figure
 
-ROOT = Path(__file__).resolve().parents[1]
-LAYOUT = ROOT / "build" / "gds" / "wl_drivers.gds"
 CORNER = "tt_3v0"
 WORD_LINE = 10.62e-15             # wl_drive's load on each word line, besides its extracted wiring
 
@@ -32,17 +30,25 @@ WINDOWS = {
 }
 CHARGE_VPP = {"charge_48_pc": sizing.VPP_LOW, "charge_pc": sizing.VPP_REGULATED, "charge_54_pc": sizing.VPP_HIGH}
 
-SAMPLE = ("wl_drive {corner}: delay_ns={delay}, delay_fall_ns=2.6178, rise_ns=0.36056, fall_ns=0.518, wl_8ns_v=4.8, "
-          "wl_20ns_v=4.8, charge_48_pc={charge_48}, charge_pc={charge}, charge_54_pc={charge_54}, "
-          "charge_rise_pc={charge_rise}, idle_na=0.21163, "
-          "disturb_v=1e-05, oxide_max_v=5.4536\nNot a sign-off. Extracted netlists; runs in "
-          "build/signoff/posboost.sim.wl_drive/spec\n")
+SAMPLE = """\
+delay_ns = {delay}
+delay_fall_ns = 2.61783
+rise_ns = 0.36056
+wl_20ns_v = 4.80000
+charge_48_pc = {charge_48}
+charge_pc = {charge}
+charge_54_pc = {charge_54}
+charge_rise_pc = {charge_rise}
+idle_na = 0.21167
+disturb_v = 0.00001
+oxide_max_v = 5.45357
+"""
 HAND = {"delay_ns": 1.5, "charge_48_pc": 0.17, "charge_pc": 0.18, "charge_54_pc": 0.19, "charge_rise_pc": 0.12}
 
 
-def sample(delay=2.4707, charge_48=0.31623, charge=0.34383, charge_54=0.373, charge_rise=0.197, corner=CORNER):
-    return SAMPLE.format(corner=corner, delay=delay, charge_48=charge_48, charge=charge, charge_54=charge_54,
-                         charge_rise=charge_rise)
+def sample(delay=2.4707, charge_48=0.31623, charge=0.34383, charge_54=0.373, charge_rise=0.197):
+    text = SAMPLE.format(delay=delay, charge_48=charge_48, charge=charge, charge_54=charge_54, charge_rise=charge_rise)
+    return runs.parse(text, "sample")
 
 
 def wiring(netlist):
@@ -75,9 +81,8 @@ def hand_figures(tmp_path, wires):
     return found
 
 
-def misses(output, hand):
+def misses(found, hand):
     """What differs from the hand figures, as text; empty when all agree."""
-    found = figures(output, "wl_drive", CORNER)
     wrong = []
     for name, (low, high) in WINDOWS.items():
         ratio = figure(found, name) / hand[name]
@@ -86,18 +91,11 @@ def misses(output, hand):
     return wrong
 
 
-def run_folder(output):
-    found = re.search(r"runs in (\S+)", output)
-    if not found:
-        raise ValueError("signoff sim names no run folder")
-    return ROOT / found[1] / "wl_drive" / CORNER
-
-
 def test_drive_matches_hand(tmp_path):
-    output = simulate("wl_drive", CORNER, LAYOUT)
-    hand = hand_figures(tmp_path, wiring(run_folder(output) / "cells.spice"))
-    wrong = misses(output, hand)
-    assert not wrong, "\n".join(wrong) + "\n" + output
+    found = runs.read("wl_drive", CORNER)
+    hand = hand_figures(tmp_path, wiring(runs.folder("wl_drive", CORNER) / "cells.spice"))
+    wrong = misses(found, hand)
+    assert not wrong, "\n".join(wrong) + f"\n{found}"
 
 
 def test_sample_agrees():
@@ -122,21 +120,16 @@ def test_rise_charge_off_by_two_fails(factor):
     assert [line.split()[0] for line in wrong] == ["charge_rise_pc"]
 
 
-def test_other_corner_fails():
-    with pytest.raises(ValueError, match="no figures"):
-        misses(sample(corner="ff_3v6"), HAND)
-
-
 def test_missing_figure_fails():
-    output = sample().replace("charge_pc=0.34383, ", "")
+    found = sample()
+    del found["charge_pc"]
     with pytest.raises(ValueError, match="charge_pc is missing"):
-        misses(output, HAND)
+        misses(found, HAND)
 
 
 def test_garbled_figure_fails():
-    output = sample().replace("delay_ns=2.4707", "delay_ns=2.47o7")
     with pytest.raises(ValueError, match="not a number"):
-        misses(output, HAND)
+        misses(sample(delay="2.47o7"), HAND)
 
 
 def test_netlist_without_a_node_fails(tmp_path):
@@ -154,9 +147,3 @@ def test_wiring_adds_both_ends(tmp_path):
     assert found["OUTB"] == pytest.approx(3e-15)
     assert found["OUT"] == pytest.approx(3e-15)
     assert found["WL"] == pytest.approx(1e-15)
-
-
-def test_missing_layout_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(sys.modules[__name__], "LAYOUT", tmp_path / "wl_drivers.gds")
-    with pytest.raises(pytest.fail.Exception, match="make gds"):
-        test_drive_matches_hand(tmp_path)

@@ -7,26 +7,36 @@ import numpy as np
 from posboost.analysis import kit
 
 SCRIPT = Path(__file__).resolve().parent / "cases" / "wl_waveforms" / "generate.py"
-HEADER = "time v(vdd) v(wlen) v(a0) v(a1) v(a2) v(wl0_lo) v(wl0_hi)"
+HEADER = "time v(vdd) v(wlen) v(vpp) v(a0) v(a1) v(a2) v(wl0)"
 VDD = 3.0
-RISE = 5.0          # ns, WLEN's 50% rise
+RISE = 5.0          # ns, WLEN's 50% rise on 4.8 V, for row 0
+LATE = 85.0         # on 5.4 V, for row 0 after a pulse of row 1 on 5.1 V at 45 ns
 
 
-def word_line(time, vpp):
+def word_line(time, vpp, rise=RISE):
     """A settling rise 0.6 ns after WLEN with a damped ring on top, and a fall 20.6 ns after it."""
-    up = np.clip(time - RISE - 0.6, 0, None)
-    down = np.clip(time - RISE - 20.6, 0, None)
+    up = np.clip(time - rise - 0.6, 0, None)
+    down = np.clip(time - rise - 20.6, 0, None)
     level = vpp * (1 - np.exp(-up / 0.15)) * np.exp(-down / 0.12)
     return level + 0.05 * np.sin(up * 9) * np.exp(-up / 2) * (up > 0)
 
 
+def pulses(time, rises):
+    corners = [0]
+    for rise in rises:
+        corners += [rise - 0.1, rise + 0.1, rise + 19.9, rise + 20.1]
+    return VDD * np.interp(time, corners + [120], [0] + [0, 1, 1, 0] * len(rises) + [0])
+
+
 def runs(folder):
-    time = np.concatenate([np.arange(0, 40, 0.02), np.arange(5, 7, 0.002), np.arange(25, 27, 0.002)])
-    time = np.unique(np.round(time, 6))
-    wlen = VDD * np.interp(time, [0, RISE - 0.1, RISE + 0.1, RISE + 19.9, RISE + 20.1, 40], [0, 0, 1, 1, 0, 0])
+    edges = [np.arange(rise, rise + 2, 0.002) for rise in (RISE, RISE + 20, LATE, LATE + 20)]
+    time = np.unique(np.round(np.concatenate([np.arange(0, 120, 0.02), *edges]), 6))
+    wlen = pulses(time, [RISE, 45.0, LATE])
+    vpp = np.interp(time, [0, 42, 43, 82, 83, 120], [4.8, 4.8, 5.1, 5.1, 5.4, 5.4])
+    a0 = VDD * np.interp(time, [0, 39.9, 40.1, 79.9, 80.1, 120], [0, 0, 1, 1, 0, 0])
     zero = np.zeros_like(time)
-    data = np.column_stack([time * 1e-9, zero + VDD, wlen, zero, zero, zero, word_line(time, 4.8),
-                            word_line(time, 5.4)])
+    line = word_line(time, 4.8) + word_line(time, 5.4, LATE)
+    data = np.column_stack([time * 1e-9, zero + VDD, wlen, vpp, a0, zero, zero, line])
     for corner in kit.corners():
         place = folder / corner.name
         place.mkdir(parents=True)
@@ -53,9 +63,11 @@ def test_tables_within_2_mv(tmp_path):
         table = np.loadtxt(path, comments="#")
         assert table[0, 0] == -1 and table[-1, 0] == 30
         assert len(table) < 0.1 * len(time)
-        inside = time[(time >= RISE - 1) & (time <= RISE + 30)]
-        read = np.interp(inside - RISE, table[:, 0], table[:, 1])
-        assert np.abs(read - word_line(inside, vpp)).max() <= 2e-3
+        rise = RISE if vpp == 4.8 else LATE
+        inside = time[(time >= rise - 1) & (time <= rise + 30)]
+        read = np.interp(inside - rise, table[:, 0], table[:, 1])
+        expected = word_line(inside, 4.8) + word_line(inside, 5.4, LATE)
+        assert np.abs(read - expected).max() <= 2e-3
 
 
 def test_missing_run_fails(tmp_path):
@@ -76,3 +88,20 @@ def test_schematic_run_fails(tmp_path):
     result = generate(tmp_path / "runs", tmp_path / "tables")
     assert result.returncode != 0
     assert "extracted" in result.stderr
+
+
+def test_missing_level_fails(tmp_path):
+    runs(tmp_path / "runs")
+    for path in (tmp_path / "runs").glob("*/wl_drive.txt"):
+        lines = path.read_text().splitlines()
+        header = lines[0].split()
+        column = header.index("v(vpp)")
+        rows = []
+        for line in lines[1:]:
+            values = line.split()
+            values[column] = f"{min(float(values[column]), 5.1):.10e}"
+            rows.append(" ".join(values))
+        path.write_text("\n".join([lines[0], *rows]) + "\n")
+    result = generate(tmp_path / "runs", tmp_path / "tables")
+    assert result.returncode != 0
+    assert "no pulse of row 0 on VPP of 5.4 V" in result.stderr

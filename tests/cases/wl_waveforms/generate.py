@@ -1,7 +1,7 @@
 """Row 0's word line after WLEN's rise, at every corner on VPP of 4.8 V and 5.4 V, for the sense bench.
 
-Reads the waveforms that `signoff sim signoff/posboost.toml wl_drive` leaves for each corner, on the
-extracted wl_drivers, and writes one table for each corner and VPP. The points are thinned so that linear
+Reads the waveforms of wl_drive that `signoff run signoff/posboost.toml` leaves for each corner, on the
+extracted wl_drivers, and writes one table for each corner and VPP from row 0's pulse on that VPP. The points are thinned so that linear
 interpolation between them stays within 2 mV of the simulated waveform. The header names the commit, so
 the cells and the deck must be committed first.
 """
@@ -20,10 +20,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 from posboost.analysis import kit  # noqa: E402
 from waves import crossings  # noqa: E402
 
-COMMAND = "signoff sim signoff/posboost.toml wl_drive"
-RUNS = ROOT / "build" / "signoff" / "posboost.sim.wl_drive" / "spec" / "wl_drive"
+COMMAND = "signoff run signoff/posboost.toml"
+RUNS = ROOT / "build" / "signoff" / "posboost" / "spec" / "wl_drive"
 SOURCES = ["cells/wl_driver", "cells/wl_drivers", "benches/wl_drive.sp"]
-LINES = {"48": ("v(wl0_lo)", 4.8), "54": ("v(wl0_hi)", 5.4)}
+LINE = "v(wl0)"
+LEVELS = {"48": 4.8, "54": 5.4}
+LEVEL_TOLERANCE = 5e-3
 ADDRESS = ["v(a0)", "v(a1)", "v(a2)"]
 SPAN = (-1.0, 30.0)     # ns from WLEN's 50% rise
 TOLERANCE = 2e-3
@@ -56,13 +58,13 @@ def error(time, value, table_time, table_value):
 
 
 def window(folder):
-    """Row 0's word lines from -1 ns to 30 ns after WLEN's first rise, by VPP, and the load in F."""
+    """Row 0's word line from -1 ns to 30 ns after WLEN's rise, for each VPP, and the load in F."""
     path = folder / "wl_drive.txt"
     try:
         header = path.read_text().split("\n", 1)[0].split()
     except OSError as problem:
         fail(f"cannot read {path}: {problem.strerror}")
-    names = ["time", "v(vdd)", "v(wlen)"] + ADDRESS + [name for name, _ in LINES.values()]
+    names = ["time", "v(vdd)", "v(wlen)", "v(vpp)", LINE] + ADDRESS
     if missing := [name for name in names if name not in header]:
         fail(f"{path} has no column {', '.join(missing)}")
     try:
@@ -76,18 +78,21 @@ def window(folder):
     edges, rising, _ = crossings(time, waves["v(wlen)"], vdd / 2)
     if not rising.any():
         fail(f"WLEN never rises in {path}")
-    rise = edges[rising][0]
-    if any(np.interp(rise, time, waves[name]) > vdd / 2 for name in ADDRESS):
-        fail(f"WLEN's first pulse in {path} does not select row 0")
-    if time[0] > rise + SPAN[0] or time[-1] < rise + SPAN[1]:
-        fail(f"{path} does not span {SPAN[0]:g} ns to {SPAN[1]:g} ns about WLEN's rise")
+    rows = [rise for rise in edges[rising]
+            if all(np.interp(rise, time, waves[name]) < vdd / 2 for name in ADDRESS)]
 
-    inside = (time > rise + SPAN[0]) & (time < rise + SPAN[1])
     found = {}
-    for label, (name, _) in LINES.items():
-        ends = np.interp([rise + SPAN[0], rise + SPAN[1]], time, waves[name])
+    for label, vpp in LEVELS.items():
+        rises = [rise for rise in rows if abs(np.interp(rise, time, waves["v(vpp)"]) - vpp) <= LEVEL_TOLERANCE]
+        if not rises:
+            fail(f"no pulse of row 0 on VPP of {vpp:g} V in {path}")
+        rise = rises[0]
+        if time[0] > rise + SPAN[0] or time[-1] < rise + SPAN[1]:
+            fail(f"{path} does not span {SPAN[0]:g} ns to {SPAN[1]:g} ns about WLEN's rise at {rise:.1f} ns")
+        inside = (time > rise + SPAN[0]) & (time < rise + SPAN[1])
+        ends = np.interp([rise + SPAN[0], rise + SPAN[1]], time, waves[LINE])
         found[label] = (np.concatenate([[SPAN[0]], time[inside] - rise, [SPAN[1]]]),
-                        np.concatenate([[ends[0]], waves[name][inside], [ends[1]]]))
+                        np.concatenate([[ends[0]], waves[LINE][inside], [ends[1]]]))
 
     deck = (folder / "run.sp").read_text() if (folder / "run.sp").exists() else ""
     load = re.search(r"(?im)^\.param\s+cwl\s*=\s*(\S+)", deck)
@@ -95,7 +100,7 @@ def window(folder):
         fail(f"{folder / 'run.sp'} has no .param cwl, the word line's load")
     cells = (folder / "cells.spice").read_text() if (folder / "cells.spice").exists() else ""
     if not re.search(r"(?m)^\* wl_drivers, extracted by", cells):
-        fail(f"the run in {folder} is not on the extracted wl_drivers; run {COMMAND} without --schematic")
+        fail(f"the run in {folder} is not on the extracted wl_drivers; run {COMMAND}")
     return found, load[1]
 
 
@@ -136,9 +141,9 @@ def main(argv=None):
             kept = thin(time, value, TOLERANCE * MARGIN)
             table = (np.round(time[kept], 6), np.round(value[kept], 6))
             if (worst := error(time, value, *table)) > TOLERANCE:
-                fail(f"the table for {corner} at VPP {LINES[label][1]:g} V is {worst * 1e3:.2f} mV off")
+                fail(f"the table for {corner} at VPP {LEVELS[label]:g} V is {worst * 1e3:.2f} mV off")
             header = [f"generated by tests/cases/wl_waveforms/generate.py from {COMMAND}, commit {version}",
-                      f"corner {corner}, VPP {LINES[label][1]:g} V, row 0 of the extracted wl_drivers, "
+                      f"corner {corner}, VPP {LEVELS[label]:g} V, row 0 of the extracted wl_drivers, "
                       f"each word line loaded by {re.sub(r'f$', ' fF', load)}",
                       f"linear interpolation is within {TOLERANCE * 1e3:g} mV of the simulated waveform",
                       "time from WLEN's 50% rise (ns), WL (V)"]

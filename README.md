@@ -26,7 +26,9 @@ A cell can be given as a device list in `cells/NAME/devices.py` (`PORTS`, `DEVIC
 
 Matched analog stages are drawn with `posboost.primitives.fingers.finger_row`, which puts devices of one size side by side as the fingers of one diffusion, with a metal2 bus for each net (`prim_fingers`, described in `doc/primitives.rst`). `rows.block` spreads devices apart on long metal3 tracks, which load inner nodes heavily, so it is kept for logic.
 
-`make test` runs pytest, the ring check, the hand analysis's ngspice comparisons into `build/hand/`, then `signoff run signoff/posboost.toml`, and then prints `signoff/pending`. It fails when pytest fails, when a block fails the ring check, when a comparison cannot run, or when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR.
+`make test` runs `signoff run signoff/posboost.toml`, then pytest, the ring check and the hand analysis's ngspice comparisons into `build/hand/`, and then prints `signoff/pending`. It fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR, when pytest fails, when a block fails the ring check, or when a comparison cannot run.
+
+The tests that hold a bench's figures against a hand calculation read signoff's own runs in `build/signoff/posboost/spec/BENCH/RUN/` (`tests/runs.py`) and simulate no bench again. Such a test fails, naming `signoff run signoff/posboost.toml`, when the run is missing or a bench, post script or built view has changed since it was made. Run bare, pytest still runs every other test.
 
 `make check-rings` runs `python3 -m posboost.checks.rings` on the GDS of every block in `BLOCKS` (`vpp_pump`). A block's top cell must hold, in its own shapes, one closed p-tap ring around every thick-oxide gate and n-well of the block, and every n-well holding a thick-oxide gate must hold a closed n-tap ring around them. The definitions are in the module's docstring.
 
