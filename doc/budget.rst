@@ -6,14 +6,20 @@ bench at its slowest corner is recorded here when the bench first lands. When
 the projected total passes 50 minutes, a bench gets a shorter form before more
 work is added.
 
+From commit 326c3f5 pytest simulates no bench. ``make test`` runs ``signoff
+run`` first, and the hand comparisons read the figures and netlists of its
+runs in ``build/signoff/posboost/spec/`` (``tests/runs.py``). Up to that
+commit each comparison ran its bench once more at one corner, one
+simulation at a time, as the sections below record.
+
 Doubler
 -------
 
 The ``doubler`` bench is one transient of 500 ns with three pumps, each an
 extracted ``pump_osc``, ``pump_clk`` and two ``pump_doubler``. Its rows
 (``pump_fwd_bias_51``, ``pump_fwd_bias_54``, ``pump_fwd_bias_start``) make
-``signoff run`` run it at the six corners, and ``tests/test_doubler.py`` runs
-it once more at tt_3v6.
+``signoff run`` run it at the six corners, and ``tests/test_doubler.py`` reads
+its tt_3v6 run.
 
 .. list-table:: CPU time per corner on the extracted netlists, in seconds
    :header-rows: 1
@@ -53,8 +59,7 @@ Oscillator
 The ``osc`` bench is one transient of 935 ns of the extracted ``pump_osc`` and
 ``pump_clk`` with two extracted ``pump_doubler`` loads, and its post script
 reads the waveforms that the deck writes. ``signoff run`` runs it at the six
-corners for its four rows, and ``tests/test_osc.py`` runs it once more at
-tt_3v0.
+corners for its four rows, and ``tests/test_osc.py`` reads its tt_3v0 run.
 
 .. list-table:: CPU time per corner, in seconds
    :header-rows: 1
@@ -99,11 +104,11 @@ Regulator
 a slow ramp of VPP for the trips and a fast one for the comparator's delay.
 Its rows make ``signoff run`` run it at the six corners and over 40 mismatch
 samples at each of tt_3v0 and tt_3v6, 86 runs. ``tests/test_reg.py`` and
-``tests/test_reg_loop.py`` each run it once more at tt_3v0. ``reg_loop`` is
+``tests/test_reg_loop.py`` read its tt_3v0 run. ``reg_loop`` is
 one transient of 22 us of the extracted ``pump_reg``, ``pump_osc``,
 ``pump_clk`` and two ``pump_doubler``, in which the oscillator runs through
 the four bursts of the last 9 us, at the six corners, and
-``tests/test_reg_loop.py`` runs it once more at tt_3v6 with ``doubler``.
+``tests/test_reg_loop.py`` reads its tt_3v6 run with that of ``doubler``.
 
 ``signoff sim signoff/posboost.toml reg_trip`` at commit 0f97f5c took 188 s of
 user time for its 86 runs, and ``signoff sim signoff/posboost.toml reg_loop``
@@ -114,7 +119,7 @@ longer. Before the samples at tt_3v6 and the four bursts, the two benches took
 116 s and 33 s. Both decks quit from their control blocks, so ngspice prints
 no run time, and the time of each corner was not taken apart. Together they
 now take about 6.2 CPU-minutes in ``signoff run``, and the extra runs in
-pytest about 1 more.
+pytest took about 1 more until commit 326c3f5.
 
 Regulator loop with pump_join
 -----------------------------
@@ -123,7 +128,7 @@ From commit 8de5183 ``reg_loop`` runs ``pump_join`` as well, ramps VPP from
 4.98 V before the bursts, and has a second form with the supply noise. Its
 rows make ``signoff run`` run the first form at the six corners and the
 second at the three 3.0 V corners, nine runs, and ``tests/test_reg_loop.py``
-runs the first form once more at tt_3v6.
+reads the first form's run at tt_3v6.
 
 .. list-table:: CPU time per run on the extracted netlists, in seconds
    :header-rows: 1
@@ -171,35 +176,53 @@ measured one corner at a time at commit 229f3e4.
 Word-line drivers
 -----------------
 
-``wl_drive`` is one transient of 380 ns of three extracted ``wl_drivers``,
-each row pulsed in turn, and its post script reads some 240 waveforms. Its
-rows make ``signoff run`` run it at the six corners, and
-``tests/test_wl_drive.py`` runs it once more at tt_3v0.
+``wl_drive`` is one transient of 500 ns of one extracted ``wl_drivers``, each
+row pulsed in turn on VPP of 4.8 V and one row each on 5.1 and 5.4 V
+(``doc/wl_driver.rst``), and its post script reads 116 waveforms. Its rows
+make ``signoff run`` run it at the six corners, and ``tests/test_wl_drive.py``
+reads the tt_3v0 run. Until commit 326c3f5 it was one transient of 380 ns of
+three ``wl_drivers`` on the three levels, with some 240 waveforms.
 
 .. list-table:: CPU time per corner, in seconds
    :header-rows: 1
-   :widths: 50 50
+   :widths: 40 30 30
 
    * - corner
-     - user time
+     - three blocks (502b089)
+     - one block (326c3f5)
    * - tt_3v0
-     - 90.3
+     - 312.4
+     - 58.0
    * - tt_3v6
-     - 98.1
+     - 317.3
+     - 71.2
    * - ss_3v0
-     - 114.6
+     - 289.1
+     - 71.9
    * - ss_3v6
-     - 103.4
+     - 293.4
+     - 71.3
    * - ff_3v0
-     - 109.3
+     - 299.2
+     - 57.8
    * - ff_3v6
-     - 121.6
+     - 295.6
+     - 68.4
 
 The times are the user time of ``signoff sim signoff/posboost.toml wl_drive
---corner CORNER`` under ``/usr/bin/time``, one corner after another, on the
-files of commit db33546, with pytest running beside them for part of the
-time. The six corners take 10.6 CPU-minutes and the pytest run about 1.5
-more.
+--corner CORNER -j 1`` under ``/usr/bin/time``, the six corners side by side
+on six cores of the 8-core machine while a clean-clone ``.ci/run`` held the
+other two, on the files of each commit. The six corners take
+6.6 CPU-minutes against 30.1. Of ngspice alone, the tt_3v0 deck took 47 s
+against 143 s, each beside three other runs. The ngspice runs take one step
+of at most 20 ps, the deck's print step, throughout, so the time follows the
+devices and the run's length. A print step of 50 ps would halve it again
+and moved the 10 to 90% rise by 1.7% and the idle current by 3.5%, and one
+of 100 ps moved them by 7.6% and 46%, so the step stays. On the files of
+commit db33546, one corner after another with pytest beside them for part
+of the time, the three-block form took 90.3 to 121.6 s a corner, 10.6
+CPU-minutes, about a third of its time here with every core busy. Times
+taken on different days or loads are therefore compared only side by side.
 
 Start-up
 --------
@@ -253,33 +276,96 @@ machine (``faults`` in ``build/signoff/posboost/report.json``).
 Projected total
 ---------------
 
-The pump benches now take about 35 CPU-minutes in ``signoff run``:
-``reg_loop`` 16.5 of them, ``reg_trip`` about 3, ``join`` 3.3, ``osc_cross``
-3.1 and ``pump_start`` about 6 to 9. ``wl_drive`` takes about 11, and pytest
-runs most benches once more at one corner, one simulation at a time.
+Each run below is a clean clone's ``.ci/run`` with an empty HOME, held to
+two cores with ``taskset -c``. The figures are the ``real`` and ``user``
+times of the run, pytest's own time, and the seconds of signoff's spec and
+faults checks.
 
-``signoff run signoff/posboost.toml`` at commit 9acf71f took 11 min 29 s of
-wall time and 63 min 46 s of user time on the 8-core machine, with pytest
-running beside it, which took 8 min 33 s and 12 min 19 s of user time. At
-commit fb07f1a, before ``pump_join``, ``signoff run`` took 7 min 4 s and
-42 min 18 s of user time. A clean clone's ``.ci/run`` at commit b099e63, held
-to two cores with ``taskset -c 0,1`` at review, took 42 min 2 s and 70
-CPU-minutes: pytest 11 min 12 s, signoff's spec checks 1569 s and its faults
-248 s.
+.. list-table:: Two-core runs of CI
+   :header-rows: 1
 
-A clean clone's ``.ci/run`` at commit 5ecbc15, with an empty HOME and held to
-two cores with ``taskset -c 0,1``, took 39 min 45 s of wall time and 69.3
-CPU-minutes of user time: pytest 7 min 41 s, signoff's spec checks 1640 s and
-its faults 259 s, with SIGNOFF OPEN. Against the review's run of b099e63 the
-spec checks grew by 71 s and the faults by 11 s, where the 21.5 CPU-minutes
-that ``signoff run`` gained on 8 cores suggested about 11 minutes, and pytest
-took 3 min 31 s less with the same tests and one longer ``reg_loop`` run.
-Neither difference was taken apart; the two runs were on different machines
-and days. CI stays under the 50 minute mark with 10 minutes to spare.
-The next piece of work shortens it further: pytest's hand comparisons read
-signoff's own runs instead of simulating again, and ``wl_drive`` gets a
-shorter form. Of the new lines, ``reg_loop`` is the one to shorten after that,
-since ``pump_join`` doubles its time.
+   * - commit
+     - beside it
+     - wall
+     - CPU-min
+     - pytest
+     - spec (s)
+     - faults (s)
+   * - b099e63
+     - (review)
+     - 42 min 2 s
+     - 70
+     - 11 min 12 s
+     - 1569
+     - 248
+   * - 5ecbc15
+     - nothing
+     - 39 min 45 s
+     - 69.3
+     - 7 min 41 s
+     - 1640
+     - 259
+   * - 502b089
+     - two or three more runs
+     - 82 min 54 s
+     - 147.6
+     - 12 min 57 s
+     - 3580
+     - 582
+   * - 326c3f5
+     - two more runs
+     - 63 min 8 s
+     - 114.6
+     - 1 min 59 s
+     - 3034
+     - 599
+   * - 326c3f5
+     - nothing
+     - 49 min 6 s
+     - 89.0
+     - 1 min 52 s
+     - 2347
+     - 454
+
+Runs on different days or beside other work are not comparable with one
+another. The runs of 502b089 and 326c3f5 with others beside them ran at the
+same time on cores 0 and 1 and cores 2 and 3, on 2026-12-26, with a second
+clone of 502b089 on cores 4 and 5 for most of that time, so they compare the
+two commits. The run of 502b089 had started 26 minutes before the other, and
+for part of those minutes it shared the machine with single-corner runs of
+``wl_drive`` on up to six cores. The later commit took 19 min 46 s less, 33
+CPU-minutes less: pytest 10 min 58 s less, the spec checks 546 s less and the
+faults 17 s more. In the spec checks ``wl_drive``'s six runs took 6.1 run-
+minutes against 25.9 (the time from each run's deck to its log, summed), and
+the other runs 94.5 against 92.8. The same faults, on the same cells, took 454
+s on an idle machine that day against 259 s at 5ecbc15, so the machine ran
+about 1.75 times slower than on the day of 5ecbc15, and the idle run of
+326c3f5 stands for about 28 minutes at that speed.
+
+In that idle run the spec checks' 78 run-minutes were ``reg_loop`` 27.3,
+``pump_start`` 17.3, ``osc`` 6.7, ``osc_cross`` 6.4, ``reg_trip`` 5.8,
+``doubler`` 5.2, ``wl_drive`` 4.7 and ``join`` 4.3.
+
+The lines still to come take the architecture's ceilings, in CPU-minutes
+at the slowest corner, and half of each on two cores: ``pump_load`` 9
+(six runs of 1.5) and ``pump_idle`` 3, ``write`` 3, ``sense`` 6.9 (46 runs
+of 0.15), ``pattern`` 9 and ``retention`` 1.2, 16 minutes on two cores.
+The three faults still to come take the measured 65 s a fault of 5ecbc15
+for the rebuild and check, and the rows that two of them run again,
+``read_signal_corners`` (six runs of ``sense``) and ``stored_one`` (six of
+``write``), about 5 minutes. drc, lvs and pex of the tile, the column and
+their cells take the architecture's 8 minutes for all cells less the 4 that
+the present cells take, and the new tests about 1 minute. With the idle run of 326c3f5
+at about 28 minutes on the day of 5ecbc15, CI comes to about 54 minutes,
+over the 50 minute mark. At the speed of 2026-12-26 the measured part
+alone is 49 minutes.
+
+``reg_loop`` therefore gets a shorter form next, before ``pump_load``
+lands: it takes a third of the spec checks, and its ramp before the bursts
+and the second form at the three 3.0 V corners are the parts to cut. Halving
+it brings the projection to about 50 minutes at the speed of 5ecbc15, so
+``pump_start``'s 7 us window, in which VPP enters the window by about
+3 us, is the one after it.
 
 Hand analysis
 -------------

@@ -440,3 +440,33 @@ Two findings of the reading of the pump's work items were answered when
        (``doc/pump_reg.rst``, The divider at speed).
      - ``pump_start_peak`` (VPP at most 5.4 V) and ``startup_time``, met;
        the ratio at 1 and 10 MHz in ``tests/test_reg_loop.py``.
+
+CI time
+-------
+
+One finding of the design review, R37, concerns the time of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - finding
+     - what the design does
+     - covered by
+   * - R37
+     - With ``pump_load``, ``sense``, ``write``, ``pattern``, the three
+       faults still to come and the tile, a 2-core CI run would come to
+       about 56 to 67 minutes. pytest ran benches again for the hand
+       comparisons, one simulation at a time, and ``wl_drive`` simulated
+       three copies of the driver block.
+     - From commit 326c3f5 ``make test`` runs ``signoff run`` first and the
+       hand comparisons read its runs (``tests/runs.py``), failing with the
+       command that makes a run that is missing or older than its bench,
+       post script or built views. ``wl_drive`` runs one driver block with
+       VPP stepped from 4.8 to 5.1 and 5.4 V, with its figures old and new
+       in ``doc/wl_driver.rst``. ``mim_quartered`` is to fail
+       ``read_signal_corners`` when it lands.
+     - ``tests/test_runs.py``; the two-core runs and the projection in
+       ``doc/budget.rst``, which names ``reg_loop`` as the bench to shorten
+       next.

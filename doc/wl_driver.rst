@@ -201,15 +201,27 @@ Figures per corner
 ------------------
 
 The bench ``wl_drive`` (``benches/wl_drive.sp``, ``benches/wl_drive.py``)
-holds three extracted ``wl_drivers`` on VPP forced at 4.8, 5.1 and 5.4 V, with
-the load above on every word line. Each row in turn is addressed and WLEN is
-raised for 20 ns. Timing and levels are taken at 4.8 V, where the word line
-is slowest, and the charge of each source over each pulse. The gate oxides
-are those of every device of both device lists, each the largest of its gate
-to its drain, source and body over the run. The figures are from
-``signoff sim signoff/posboost.toml wl_drive`` at commit 0825ff3.
+holds one extracted ``wl_drivers`` with the load above on every word line.
+VPP is forced at 4.8 V while each row in turn is addressed and WLEN is
+raised for 20 ns, and then steps to 5.1 V for a pulse of row 3 and to 5.4 V
+for a pulse of row 0. Each step comes 2 ns after the address changes and
+takes 10 ns, and WLEN rises 13 ns after it. Timing and levels are taken from
+the pulses at 4.8 V, where the word line is slowest, and the charge from VPP
+over each pulse, the largest on each level. The idle current is taken at
+5.4 V after the last pulse. The gate oxides are those of every device of
+both device lists, each the largest of its gate to its drain, source and
+body over the run.
 
-.. list-table:: Timing and levels, VPP = 4.8 V
+Until commit 326c3f5 the bench held three ``wl_drivers`` on VPP of 4.8, 5.1
+and 5.4 V, each row pulsed in turn on all three. The pulses of a row at one
+VPP differed by at most 0.4% in charge, the first being the largest, so one
+pulse on each of the two higher levels keeps the rows' meaning at a third
+of the devices. The tables give both forms, old / new: the old from the
+clean-clone ``.ci/run`` of commit 502b089, and the new from ``signoff sim
+signoff/posboost.toml wl_drive --corner CORNER`` on the files of commit
+326c3f5.
+
+.. list-table:: Timing and levels, VPP = 4.8 V, old / new
    :header-rows: 1
 
    * - corner
@@ -220,93 +232,117 @@ to its drain, source and body over the run. The figures are from
      - WL at 8 ns (V)
      - WL at 20 ns (V)
    * - tt_3v0
-     - 2.47
-     - 2.62
-     - 0.36
-     - 0.52
-     - 4.800
-     - 4.800
+     - 2.47 / 2.47
+     - 2.62 / 2.62
+     - 0.36 / 0.36
+     - 0.52 / 0.52
+     - 4.800 / 4.800
+     - 4.800 / 4.800
    * - tt_3v6
-     - 2.02
-     - 2.31
-     - 0.33
-     - 0.52
-     - 4.800
-     - 4.800
+     - 2.02 / 2.02
+     - 2.31 / 2.31
+     - 0.33 / 0.33
+     - 0.52 / 0.52
+     - 4.800 / 4.800
+     - 4.800 / 4.800
    * - ss_3v0
-     - 3.05
-     - 3.27
-     - 0.44
-     - 0.66
-     - 4.800
-     - 4.800
+     - 3.05 / 3.05
+     - 3.27 / 3.27
+     - 0.44 / 0.44
+     - 0.66 / 0.66
+     - 4.800 / 4.800
+     - 4.800 / 4.800
    * - ss_3v6
-     - 2.47
-     - 2.87
-     - 0.40
-     - 0.66
-     - 4.800
-     - 4.800
+     - 2.47 / 2.47
+     - 2.87 / 2.87
+     - 0.40 / 0.40
+     - 0.66 / 0.66
+     - 4.800 / 4.800
+     - 4.800 / 4.800
    * - ff_3v0
-     - 1.97
-     - 2.06
-     - 0.29
-     - 0.40
-     - 4.800
-     - 4.800
+     - 1.97 / 1.97
+     - 2.06 / 2.06
+     - 0.29 / 0.29
+     - 0.40 / 0.40
+     - 4.800 / 4.800
+     - 4.800 / 4.800
    * - ff_3v6
-     - 1.62
-     - 1.83
-     - 0.26
-     - 0.40
-     - 4.800
-     - 4.800
+     - 1.62 / 1.62
+     - 1.83 / 1.83
+     - 0.26 / 0.26
+     - 0.40 / 0.40
+     - 4.800 / 4.800
+     - 4.800 / 4.800
 
-.. list-table:: Charge from VPP, idle current and stress
+.. list-table:: Charge from VPP, idle current and stress, old / new
    :header-rows: 1
 
    * - corner
-     - a pulse at 4.8 / 5.1 / 5.4 V (pC)
+     - a pulse at 4.8 V (pC)
+     - a pulse at 5.1 V (pC)
+     - a pulse at 5.4 V (pC)
      - the rise at 5.1 V (pC)
      - idle at 5.4 V (nA)
      - unselected WL (mV)
      - largest gate oxide (V)
    * - tt_3v0
-     - 0.316 / 0.344 / 0.373
-     - 0.198
-     - 0.21
-     - 0.01
-     - 5.454
+     - 0.316 / 0.316
+     - 0.344 / 0.343
+     - 0.373 / 0.372
+     - 0.198 / 0.196
+     - 0.21 / 0.21
+     - 0.01 / 0.36
+     - 5.454 / 5.456
    * - tt_3v6
-     - 0.313 / 0.338 / 0.364
-     - 0.194
-     - 0.21
-     - 0.01
-     - 5.455
+     - 0.313 / 0.313
+     - 0.338 / 0.337
+     - 0.364 / 0.363
+     - 0.194 / 0.192
+     - 0.21 / 0.21
+     - 0.01 / 0.36
+     - 5.455 / 5.456
    * - ss_3v0
-     - 0.317 / 0.345 / 0.373
-     - 0.197
-     - 0.71
-     - 0.01
-     - 5.453
+     - 0.317 / 0.317
+     - 0.345 / 0.343
+     - 0.373 / 0.372
+     - 0.197 / 0.196
+     - 0.71 / 0.71
+     - 0.01 / 0.46
+     - 5.453 / 5.455
    * - ss_3v6
-     - 0.314 / 0.339 / 0.365
-     - 0.194
-     - 0.71
-     - 0.01
-     - 5.457
+     - 0.314 / 0.314
+     - 0.339 / 0.337
+     - 0.365 / 0.363
+     - 0.194 / 0.192
+     - 0.71 / 0.71
+     - 0.01 / 0.46
+     - 5.457 / 5.457
    * - ff_3v0
-     - 0.316 / 0.344 / 0.374
-     - 0.199
-     - 0.15
-     - 0.01
-     - 5.454
+     - 0.316 / 0.316
+     - 0.344 / 0.343
+     - 0.374 / 0.372
+     - 0.199 / 0.198
+     - 0.15 / 0.15
+     - 0.01 / 0.28
+     - 5.454 / 5.456
    * - ff_3v6
-     - 0.312 / 0.338 / 0.364
-     - 0.195
-     - 0.15
-     - 0.01
-     - 5.454
+     - 0.312 / 0.312
+     - 0.338 / 0.336
+     - 0.364 / 0.363
+     - 0.195 / 0.193
+     - 0.15 / 0.16
+     - 0.01 / 0.28
+     - 5.454 / 5.456
+
+The timing and the levels are the same to the last digit printed. The
+charges at 5.1 and 5.4 V are 0.4 to 0.5% lower, since the old figure was
+the largest of eight pulses and the first pulse of a run draws a little
+more. The unselected lines now move by 0.28 to 0.46 mV, under the 0.1 V of
+``wl_disturb``, while VPP steps by 30 mV/ns with no row selected, about the
+slew of one pump edge. The largest oxide stress is up to 2.6 mV higher. It
+comes in row 0's shifter as that row switches at 5.4 V at 406 ns at tt_3v0,
+after earlier pulses, where the old run's row 0 switched from the operating
+point.
 
 All three rows of the project hold at every corner: the word line at 20 ns
 (``wl_level_20ns``, at least 4.7 V), the gate oxides (``wl_oxide``, at most
@@ -316,20 +352,23 @@ All three rows of the project hold at every corner: the word line at 20 ns
 dips of up to 57 mV below VSS of OUT, OUTB, S and T as the shifter switches.
 
 The crossings were run once outside signoff, from copies of the ss_3v0 deck
-of the run above with the kit's sf and fs files and typical resistors and
-capacitors, at sf with 3.0 V at -40 C and 85 C and at fs with 3.6 V at -40 C
-and 3.0 V at 85 C. Every row held: the word line at 20 ns at 4.800 V, the
-largest gate oxide 5.452 to 5.457 V, WLEN to WL 1.79 to 2.72 ns, and a
-pulse's charge at 5.1 V 0.333 to 0.354 pC. The idle current from VPP at
-5.4 V rose to 9.1 nA at sf and 85 C.
+with the kit's sf and fs files and typical resistors and capacitors, at sf
+with 3.0 V at -40 C and 85 C and at fs with 3.6 V at -40 C and 3.0 V at
+85 C, first in the three-block form at commit 0825ff3 and again in the new
+form from the ss_3v0 run of commit 326c3f5, plain ngspice with the post
+script. Every row held in both. In the new form the word line at 20 ns was
+4.800 V, the largest gate oxide 5.452 to 5.457 V, WLEN to WL 1.79 to
+2.72 ns, a pulse's charge at 5.1 V 0.331 to 0.353 pC and the unselected
+lines 0.29 to 0.43 mV. The idle current from VPP at 5.4 V rose to 9.05 nA
+at sf and 85 C (9.1 nA in the old form).
 
 Against the hand figures
 ------------------------
 
-``tests/test_wl_drive.py`` holds the tt_3v0 figures against the hand model of
-the same path (``posboost.analysis.sizing.enable_delays`` and
-``pulse_charge``), with row 0's extracted wiring on each node of the path
-read from the run's netlist. At tt_3v0 the hand delay is 1.43 ns and
+``tests/test_wl_drive.py`` holds the tt_3v0 figures of ``signoff run``'s
+own run against the hand model of the same path
+(``posboost.analysis.sizing.enable_delays`` and ``pulse_charge``), with row
+0's extracted wiring on each node of the path read from that run's netlist. At tt_3v0 the hand delay is 1.43 ns and
 ngspice gives 1.72 times as much, because the hand model takes step inputs.
 The C V of the word line, OUT and OUTB is 0.187 pC at 5.1 V and ngspice
 draws 1.84 times as much, because the model leaves out the current through
@@ -354,9 +393,13 @@ Word-line waveforms
 ``tests/cases/wl_waveforms/`` holds row 0's word line from 1 ns before to
 30 ns after WLEN's rise, at every corner on VPP of 4.8 and 5.4 V, for the
 ``sense`` bench. ``generate.py`` in the same folder writes them from the
-runs of ``signoff sim signoff/posboost.toml wl_drive``, thinned so that
-linear interpolation stays within 2 mV of the simulated line, and each
-table names the run and commit that made it.
+wl_drive runs that ``signoff run signoff/posboost.toml`` leaves, from row
+0's pulse on each VPP, thinned so that linear interpolation stays within
+2 mV of the simulated line, and each table names the run and commit that
+made it. The committed tables come from the three-block form at commit
+f1e460c and were not written again for the new form. Its timing at 4.8 V
+matches the old to the digits printed above, and its pulse of row 0 at
+5.4 V comes after nine earlier pulses where the old one was the first.
 
 The ls_pfet_shrunk fault
 ------------------------

@@ -113,7 +113,7 @@ def folder(bench, where, runs=RUNS):
 
 def figure(found, name):
     if name not in found:
-        raise ValueError(f"{name} is missing")
+        raise ValueError(f"{name} is missing from the figures; {COMMAND} prints it")
     try:
         value = float(found[name])
     except ValueError:

@@ -190,5 +190,5 @@ def test_figure_that_is_not_a_number_fails(value):
 
 
 def test_missing_figure_fails():
-    with pytest.raises(ValueError, match="rise_ns is missing"):
+    with pytest.raises(ValueError, match="rise_ns is missing.*signoff run signoff/posboost.toml"):
         runs.figure({"delay_ns": "2.47"}, "rise_ns")
