@@ -2,8 +2,8 @@
 and 5.4 V between pulses.
 
 Each WLEN pulse selects the row that A[2:0] gives at its rise, on the VPP of that moment, which must be one
-of the three levels. The pulses on 4.8 V must select every row once, and those levels give the timing;
-each of the others needs at least one pulse. A pulse's window runs from the end of the previous one (the
+of the three levels. The pulses on 4.8 V must select every row once, and they give the timing; each of
+the other levels needs at least one pulse. A pulse's window runs from the end of the previous one (the
 run's start for the first) to 1 ns before the next address change, or for the last pulse to 1 ns before
 the time where the next change would come. Its charge is taken from 1 ns before WLEN's rise to the
 window's end, over which VPP must stay within 1 mV. The idle current is the mean over the run's last

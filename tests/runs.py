@@ -47,7 +47,8 @@ def stale(runs, root=ROOT, decks=(), scripts=()):
     changed = [name for name, value in inputs.items() if (name.startswith("build/") or name in decks)
                and (not (Path(root) / name).exists() or digest(Path(root) / name) != value)]
     written = report.stat().st_mtime
-    changed += [str(script) for script in scripts if (Path(root) / script).stat().st_mtime > written]
+    changed += [str(script) for script in scripts
+                if not (Path(root) / script).exists() or (Path(root) / script).stat().st_mtime > written]
     return changed
 
 

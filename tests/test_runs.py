@@ -169,6 +169,13 @@ def test_post_script_newer_than_the_report_fails(tmp_path, script):
         read(root, runs_folder)
 
 
+def test_missing_post_script_fails(tmp_path):
+    root, runs_folder = project(tmp_path)
+    (root / "benches" / "ring.py").unlink()
+    with pytest.raises(pytest.fail.Exception, match="benches/ring.py changed after the runs"):
+        read(root, runs_folder)
+
+
 def test_other_bench_script_does_not_count(tmp_path):
     root, runs_folder = project(tmp_path)
     written = (runs_folder / "report.json").stat().st_mtime
