@@ -1,9 +1,9 @@
 """Row 0's word line after WLEN's rise, at every corner on VPP of 4.8 V and 5.4 V, for the sense bench.
 
 Reads the waveforms of wl_drive that `signoff run signoff/posboost.toml` leaves for each corner, on the
-extracted wl_drivers, and writes one table for each corner and VPP from row 0's pulse on that VPP. The points are thinned so that linear
-interpolation between them stays within 2 mV of the simulated waveform. The header names the commit, so
-the cells and the deck must be committed first.
+extracted wl_drivers, and writes one table for each corner and VPP from row 0's pulse on that VPP. The
+points are thinned so that linear interpolation between them stays within 2 mV of the simulated waveform.
+The header names the commit, so the cells and the deck must be committed first.
 """
 
 import argparse
