@@ -335,10 +335,10 @@ two commits. The run of 502b089 had started 26 minutes before the other, and
 for part of those minutes it shared the machine with single-corner runs of
 ``wl_drive`` on up to six cores. The later commit took 19 min 46 s less, 33
 CPU-minutes less: pytest 10 min 58 s less, the spec checks 546 s less and the
-faults 17 s more. In the spec checks ``wl_drive``'s six runs took 6.1 run-
-minutes against 25.9 (the time from each run's deck to its log, summed), and
-the other runs 94.5 against 92.8. The same faults, on the same cells, took 454
-s on an idle machine that day against 259 s at 5ecbc15, so the machine ran
+faults 17 s more. In the spec checks ``wl_drive``'s six runs took 6.1
+run-minutes against 25.9 (the time from each run's deck to its log, summed),
+and the other runs 94.5 against 92.8. The same faults, on the same cells, took
+454 s on an idle machine that day against 259 s at 5ecbc15, so the machine ran
 about 1.75 times slower than on the day of 5ecbc15, and the idle run of
 326c3f5 stands for about 28 minutes at that speed.
 

@@ -214,7 +214,7 @@ body over the run.
 
 Until commit 326c3f5 the bench held three ``wl_drivers`` on VPP of 4.8, 5.1
 and 5.4 V, each row pulsed in turn on all three. The pulses of a row at one
-VPP differed by at most 0.4% in charge, the first being the largest, so one
+VPP differed by at most 0.5% in charge, the first being the largest, so one
 pulse on each of the two higher levels keeps the rows' meaning at a third
 of the devices. The tables give both forms, old / new: the old from the
 clean-clone ``.ci/run`` of commit 502b089, and the new from ``signoff sim
@@ -334,15 +334,14 @@ signoff/posboost.toml wl_drive --corner CORNER`` on the files of commit
      - 0.01 / 0.28
      - 5.454 / 5.456
 
-The timing and the levels are the same to the last digit printed. The
-charges at 5.1 and 5.4 V are 0.4 to 0.5% lower, since the old figure was
-the largest of eight pulses and the first pulse of a run draws a little
-more. The unselected lines now move by 0.28 to 0.46 mV, under the 0.1 V of
-``wl_disturb``, while VPP steps by 30 mV/ns with no row selected, about the
-slew of one pump edge. The largest oxide stress is up to 2.6 mV higher. It
-comes in row 0's shifter as that row switches at 5.4 V at 406 ns at tt_3v0,
-after earlier pulses, where the old run's row 0 switched from the operating
-point.
+The timing and the levels are the same to the last digit printed. The charges
+at 5.1 and 5.4 V are 0.3 to 0.5% lower, since the old figure was the largest
+of eight pulses and the first pulse of a run draws a little more. The
+unselected lines now move by 0.28 to 0.46 mV, under the 0.1 V of
+``wl_disturb``, while VPP steps by 30 mV/ns with no row selected. The largest
+oxide stress is up to 2.6 mV higher. It comes in row 0's shifter as that row
+switches at 5.4 V at 406 ns at tt_3v0, after earlier pulses, where the old
+run's row 0 switched from the operating point.
 
 All three rows of the project hold at every corner: the word line at 20 ns
 (``wl_level_20ns``, at least 4.7 V), the gate oxides (``wl_oxide``, at most
@@ -365,15 +364,17 @@ at sf and 85 C (9.1 nA in the old form).
 Against the hand figures
 ------------------------
 
-``tests/test_wl_drive.py`` holds the tt_3v0 figures of ``signoff run``'s
-own run against the hand model of the same path
+``tests/test_wl_drive.py`` holds the tt_3v0 figures of ``signoff run``'s own
+run against the hand model of the same path
 (``posboost.analysis.sizing.enable_delays`` and ``pulse_charge``), with row
-0's extracted wiring on each node of the path read from that run's netlist. At tt_3v0 the hand delay is 1.43 ns and
-ngspice gives 1.72 times as much, because the hand model takes step inputs.
-The C V of the word line, OUT and OUTB is 0.187 pC at 5.1 V and ngspice
-draws 1.84 times as much, because the model leaves out the current through
-both devices of a switching stage. Without the wiring the same model gives
-0.43 ns and 0.089 pC, the hand analysis's 0.094 pC for a word-line rise.
+0's extracted wiring on each node of the path read from that run's netlist. At
+tt_3v0 the hand delay is 1.43 ns and ngspice gives 1.72 times as much, because
+the hand model takes step inputs. The C V of the word line, OUT and OUTB is
+0.187 pC at 5.1 V and ngspice draws 1.83 times as much (1.84 in the
+three-block form), because the model
+leaves out the current through both devices of a switching stage. Without the
+wiring the same model gives 0.43 ns and 0.089 pC, the hand analysis's 0.094 pC
+for a word-line rise.
 
 Consequences for the pump
 -------------------------
