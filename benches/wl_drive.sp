@@ -12,9 +12,10 @@ vss vss 0 0
 vvpp vpp 0 pwl(0 4.8 322n 4.8 332n 5.1 382n 5.1 392n 5.4)
 
 * row k is addressed at 40k ns for k up to 7, row 3 at 320 ns and row 0 at 380 ns; WLEN is high from
-* 5 ns to 25 ns after each address change, at the 50% points. The run ends 75 ns after the last pulse
-* and its last 20 ns give the idle current, because the source current rings for about 25 ns after a
-* word line falls (trapezoidal integration).
+* 5 ns to 25 ns after each of the first eight address changes and from 25 ns to 45 ns after the last
+* two, at the 50% points. The run ends 75 ns after the last pulse and its last 20 ns give the idle
+* current, because the source current rings for about 25 ns after a word line falls (trapezoidal
+* integration).
 va0 a0 0 pwl(0 0 39.9n 0 40.1n {vdd} 79.9n {vdd} 80.1n 0 119.9n 0 120.1n {vdd} 159.9n {vdd} 160.1n 0
 + 199.9n 0 200.1n {vdd} 239.9n {vdd} 240.1n 0 279.9n 0 280.1n {vdd} 379.9n {vdd} 380.1n 0)
 va1 a1 0 pwl(0 0 79.9n 0 80.1n {vdd} 159.9n {vdd} 160.1n 0 239.9n 0 240.1n {vdd} 379.9n {vdd} 380.1n 0)

@@ -66,8 +66,9 @@ def parse(text, source):
     return found
 
 
-def read(bench, where, runs=RUNS, root=ROOT):
+def read(bench, where, runs=None, root=ROOT):
     """Every figure of one run of a bench; where is the run's folder, such as tt_3v0 or tt_3v6_noise_0."""
+    runs = RUNS if runs is None else runs
     listed = benches(Path(root) / CONFIG)
     if bench not in listed:
         raise ValueError(f"{CONFIG} has no bench {bench}")
@@ -104,8 +105,9 @@ def read(bench, where, runs=RUNS, root=ROOT):
     return found
 
 
-def folder(bench, where, runs=RUNS):
+def folder(bench, where, runs=None):
     """The run's folder, which must exist."""
+    runs = RUNS if runs is None else runs
     place = Path(runs) / "spec" / bench / where
     if not place.is_dir():
         pytest.fail(f"{place} is missing; run {COMMAND}")

@@ -89,3 +89,9 @@ def test_missing_figure(name):
 def test_garbled_number(garbled):
     with pytest.raises(ValueError):
         errors(sample(step=garbled), HAND)
+
+
+def test_missing_run_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(runs, "RUNS", tmp_path / "posboost")
+    with pytest.raises(pytest.fail.Exception, match="signoff run signoff/posboost.toml"):
+        test_step_and_charge_match_hand()

@@ -92,3 +92,9 @@ def test_missing_figure(name):
 def test_garbled_number(garbled):
     with pytest.raises(ValueError):
         frequency_error(sample(freq=garbled))
+
+
+def test_missing_run_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(runs, "RUNS", tmp_path / "posboost")
+    with pytest.raises(pytest.fail.Exception, match="signoff run signoff/posboost.toml"):
+        test_frequency_matches_one_stage()

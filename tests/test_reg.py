@@ -155,3 +155,9 @@ def test_missing_figure_fails():
 def test_garbled_figure_fails():
     with pytest.raises(ValueError, match="not a number"):
         misses(sample(idiv="0.46O49"), 0.4605)
+
+
+def test_missing_run_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(runs, "RUNS", tmp_path / "posboost")
+    with pytest.raises(pytest.fail.Exception, match="signoff run signoff/posboost.toml"):
+        test_trips_and_divider_match_hand(tmp_path)

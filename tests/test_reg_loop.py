@@ -260,3 +260,11 @@ def test_delay_garbled_figure_fails():
 
 def test_delay_negative_term_fails():
     assert delay_misses(trip_sample(swing=-352.68), GM, C)
+
+
+@pytest.mark.parametrize("test", [test_burst_ripple_matches_its_terms, test_comparator_delay_matches_hand,
+                                  test_divider_follows_vpp_at_speed])
+def test_missing_run_fails(monkeypatch, tmp_path, test):
+    monkeypatch.setattr(runs, "RUNS", tmp_path / "posboost")
+    with pytest.raises(pytest.fail.Exception, match="signoff run signoff/posboost.toml"):
+        test() if test is test_burst_ripple_matches_its_terms else test(tmp_path)

@@ -147,3 +147,9 @@ def test_wiring_adds_both_ends(tmp_path):
     assert found["OUTB"] == pytest.approx(3e-15)
     assert found["OUT"] == pytest.approx(3e-15)
     assert found["WL"] == pytest.approx(1e-15)
+
+
+def test_missing_run_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(runs, "RUNS", tmp_path / "posboost")
+    with pytest.raises(pytest.fail.Exception, match="signoff run signoff/posboost.toml"):
+        test_drive_matches_hand(tmp_path)
