@@ -9,7 +9,7 @@ DEVICELISTS := $(wildcard cells/*/devices.py)
 PYFILES := $(shell find posboost -name '*.py')
 BLOCKS := vpp_pump
 
-.PHONY: all install gds netlists hand hand-check check-rings test pytest signoff clean
+.PHONY: all install gds netlists hand hand-check check-rings test pytest signoff capacity pump-crossings clean
 
 all: install gds netlists
 
@@ -65,6 +65,18 @@ check-rings: gds
 
 signoff:
 	$(SIGNOFF) run signoff/posboost.toml
+
+# studies outside CI, each from a configuration that benches/study.py writes under build/: the pump's
+# capacity under a steady load at ff, 3.0 V and 85 C (doc/vpp_pump.rst, Capacity), and pump_load and
+# pump_idle at the crossings of the range (doc/vpp_pump.rst, Crossings)
+capacity: all
+	$(PYTHON) benches/study.py capacity build/capacity/capacity.toml
+	$(SIGNOFF) sim build/capacity/capacity.toml pump_capacity --corner ff_3v0_85c --out build/capacity/run
+
+pump-crossings: all
+	$(PYTHON) benches/study.py crossings build/crossings/crossings.toml
+	$(SIGNOFF) sim build/crossings/crossings.toml pump_load --out build/crossings/pump_load
+	$(SIGNOFF) sim build/crossings/crossings.toml pump_idle --out build/crossings/pump_idle
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 * reg_loop: pump_reg, pump_osc, pump_join and pump_clk with two pump_doubler on 16 pF; VPP regulated under a word-line load
 
-.param cout=16p t1=14.5u tstop={t1+9u}
+.param cout=16p t1=14.5u tstop={t1+4.5u}
 
 * the largest charge that a word-line pulse draws from VPP at 5.1 V, on the rise and on the fall, in the
 * extracted wl_drive bench: doc/wl_driver.rst (Consequences for the pump), signoff sim signoff/posboost.toml
@@ -10,8 +10,10 @@
 
 * pump_join and the clocks (pump_osc and pump_clk) have supply sources of their own, so that their currents
 * are printed apart. From t1 a square wave of noise p-p at 20 MHz, centred on the corner's supply, rides on
-* every supply. signoff sets noise from each row's at: 0 for the plain form and 0.3 V for the second form,
-* so the deck gives it no value of its own, which would override signoff's.
+* every supply. signoff sets noise from each row's at, 0 in every row of signoff/posboost.toml, so the deck
+* gives it no value of its own, which would override signoff's. The form with noise = 0.3 V was dropped
+* from CI for time, and pump_load's noise window holds its bounds on the whole block; signoff sim
+* signoff/posboost.toml reg_loop --at noise=0.3 runs it.
 vdd vdd vnoise {vdd}
 vjoin vddjoin vnoise {vdd}
 vclk vddclk vnoise {vdd}
@@ -31,6 +33,10 @@ ven en 0 pwl(0 0 {t1} 0 {t1+0.2n} {vdd})
 vforce force vss pwl(0 4.98 0.5u 4.98 7.25u 5.16 14u 4.98)
 vhold hold vss pwl(0 1 {t1-0.5n} 1 {t1} 0)
 sforce vpp force hold vss sforce
+
+* the bursts run for 4.5 us after t1: at commit 3faf2f1 the fifth burst started by 2.2 us after t1 at
+* every corner on both forms, and its crossing came within 0.3 us of its start (doc/budget.rst, Regulator
+* loop, shorter form); benches/reg_loop.py prints failing figures when fewer than four bursts are whole
 
 * a word line toggled every 100 ns from t1 + 50 ns, its fall 20 ns after its rise, each charge drawn as a
 * triangle 4 ns wide. ngspice takes a pulse width of 0 as the whole run, so the top is 1 ps wide.

@@ -1,7 +1,7 @@
 """Figures and files of the runs that signoff run leaves under build/signoff/, for the hand comparisons.
 
-A figure is a "name = number" line of the run's ngspice log or of its post script's log, as signoff reads
-them. A run that is missing, was made from files that have changed since, or ran on schematic netlists
+A figure is a "name = number" line of the run's ngspice log or of its post script's log, or of a command
+bench's log, as signoff reads them. A run that is missing, was made from files that have changed since, or ran on schematic netlists
 fails the comparison, with the command that makes it again.
 """
 
@@ -20,14 +20,27 @@ RUNS = ROOT / "build" / "signoff" / "posboost"
 COMMAND = f"signoff run {CONFIG} (make signoff)"
 
 LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+SOURCE = re.compile(r"benches/\w+\.(?:py|sp)\b")
 
 
 def benches(config=ROOT / CONFIG):
-    """The deck, or None for a command bench, and the post script or None, of each bench by name."""
+    """(deck, scripts, logs) of each bench by name: the deck that signoff hashes, or None for a command
+    bench; the files whose change after the report makes a run stale; and the logs that hold its figures.
+    A command bench's scripts are the benches/*.py and benches/*.sp files that its command names, with
+    benches/NAME.sp, the deck that benches/command.py runs."""
     with open(config, "rb") as stream:
         listed = tomllib.load(stream).get("bench", [])
-    return {bench["name"]: (bench.get("deck"), bench["post"].split()[-1] if "post" in bench else None)
-            for bench in listed}
+    found = {}
+    for bench in listed:
+        if "command" in bench:
+            scripts = sorted(set(SOURCE.findall(bench["command"])) | {f"benches/{bench['name']}.sp"})
+            found[bench["name"]] = (None, scripts + ["benches/waves.py"], ["command.log"])
+        elif "post" in bench:
+            found[bench["name"]] = (bench.get("deck"), [bench["post"].split()[-1], "benches/waves.py"],
+                                    ["run.log", "post.log"])
+        else:
+            found[bench["name"]] = (bench.get("deck"), [], ["run.log"])
+    return found
 
 
 def digest(path):
@@ -72,14 +85,15 @@ def read(bench, where, runs=None, root=ROOT):
     listed = benches(Path(root) / CONFIG)
     if bench not in listed:
         raise ValueError(f"{CONFIG} has no bench {bench}")
-    deck, script = listed[bench]
-    changed = stale(runs, root, [deck] if deck else [], [script, "benches/waves.py"] if script else [])
+    deck, scripts, logs = listed[bench]
+    changed = stale(runs, root, [deck] if deck else [], scripts)
     if changed:
         pytest.fail(f"{', '.join(changed)} changed after the runs in {runs}; run {COMMAND} again")
 
     folder = Path(runs) / "spec" / bench / where
-    if not (folder / "run.log").exists():
-        pytest.fail(f"{folder / 'run.log'} is missing; run {COMMAND}")
+    for log in logs:
+        if not (folder / log).exists():
+            pytest.fail(f"{folder / log} is missing; run {COMMAND}")
     netlist = folder / "cells.spice"
     if not netlist.exists():
         pytest.fail(f"{netlist} is missing; run {COMMAND}")
@@ -87,16 +101,15 @@ def read(bench, where, runs=None, root=ROOT):
     if not cells or not all(line.endswith("extracted by Magic") for line in cells):
         raise ValueError(f"{netlist} does not hold extracted cells only")
 
-    found = parse((folder / "run.log").read_text(errors="replace"), folder / "run.log")
-    if script:
-        log = folder / "post.log"
-        if not log.exists():
-            pytest.fail(f"{log} is missing; run {COMMAND}")
-        printed = log.read_text()
-        for line in printed.splitlines():
-            if line.strip() and not LINE.fullmatch(line.strip()):
-                raise ValueError(f"{log} has a line that is not a figure: {line!r}")
-        for name, value in parse(printed, log).items():
+    # the ngspice log holds more than figures; a post script's log or a command's holds figures only
+    found = {}
+    for log in logs:
+        printed = (folder / log).read_text(errors="replace")
+        if log != "run.log":
+            for line in printed.splitlines():
+                if line.strip() and not LINE.fullmatch(line.strip()):
+                    raise ValueError(f"{folder / log} has a line that is not a figure: {line!r}")
+        for name, value in parse(printed, folder / log).items():
             if name in found and found[name] != value:
                 raise ValueError(f"{folder} gives {name} as {found[name]} and {value}")
             found[name] = value

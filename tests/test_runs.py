@@ -14,6 +14,11 @@ post = "python3 benches/ring.py"
 [[bench]]
 name = "plain"
 deck = "benches/plain.sp"
+
+[[bench]]
+name = "load"
+command = "python3 benches/command.py load && python3 benches/load.py"
+cell = "vpp_pump"
 """
 RUN_LOG = """\
 Circuit: * ring
@@ -25,6 +30,7 @@ freq_mhz            =  4.14846e+01
 period_a            =   7.24515e-08 at=  2.000230e-07
 """
 POST_LOG = "stops = 9\nrunts = 0\n"
+COMMAND_LOG = "vpp_min_v = 5.02\nripple_v = 0.071\n"
 CELLS = "* The cells of bench ring\n* pump_osc, extracted by Magic\n.subckt pump_osc VDD VSS\n.ends\n"
 
 
@@ -34,7 +40,8 @@ def project(tmp_path, post=POST_LOG, cells=CELLS):
     (root / "signoff").mkdir(parents=True)
     (root / "signoff" / "posboost.toml").write_text(CONFIG)
     (root / "benches").mkdir()
-    for name, text in (("ring.sp", "* ring\n"), ("plain.sp", "* plain\n"), ("ring.py", ""), ("waves.py", "")):
+    for name, text in (("ring.sp", "* ring\n"), ("plain.sp", "* plain\n"), ("ring.py", ""), ("waves.py", ""),
+                       ("command.py", ""), ("load.sp", "* load\n"), ("load.py", "")):
         (root / "benches" / name).write_text(text)
     (root / "build" / "gds").mkdir(parents=True)
     (root / "build" / "gds" / "pump_osc.gds").write_bytes(b"layout")
@@ -49,6 +56,10 @@ def project(tmp_path, post=POST_LOG, cells=CELLS):
         (folder / "cells.spice").write_text(cells)
     if post is not None:
         (runs_folder / "spec" / "ring" / "tt_3v0" / "post.log").write_text(post)
+    folder = runs_folder / "spec" / "load" / "tt_3v0"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(COMMAND_LOG)
+    (folder / "cells.spice").write_text(cells)
     inputs = {name: runs.digest(root / name)
               for name in ("benches/ring.sp", "benches/plain.sp", "build/gds/pump_osc.gds", "doc/notes.rst")}
     (runs_folder / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": inputs}))
@@ -67,6 +78,33 @@ def test_figures_of_both_logs(tmp_path):
 
 def test_bench_without_post(tmp_path):
     assert set(read(*project(tmp_path), bench="plain")) == {"freq_mhz", "period_a"}
+
+
+def test_command_bench_reads_its_log(tmp_path):
+    assert read(*project(tmp_path), bench="load") == {"vpp_min_v": "5.02", "ripple_v": "0.071"}
+
+
+@pytest.mark.parametrize("script", ["benches/command.py", "benches/load.py", "benches/load.sp", "benches/waves.py"])
+def test_command_source_newer_than_the_report_fails(tmp_path, script):
+    root, runs_folder = project(tmp_path)
+    written = (runs_folder / "report.json").stat().st_mtime
+    os.utime(root / script, (written + 10, written + 10))
+    with pytest.raises(pytest.fail.Exception, match=f"{script} changed after the runs"):
+        read(root, runs_folder, bench="load")
+
+
+def test_missing_command_log_fails(tmp_path):
+    root, runs_folder = project(tmp_path)
+    (runs_folder / "spec" / "load" / "tt_3v0" / "command.log").unlink()
+    with pytest.raises(pytest.fail.Exception, match="command.log is missing"):
+        read(root, runs_folder, bench="load")
+
+
+def test_command_log_line_that_is_not_a_figure_fails(tmp_path):
+    root, runs_folder = project(tmp_path)
+    (runs_folder / "spec" / "load" / "tt_3v0" / "command.log").write_text(COMMAND_LOG + "ngspice stopped\n")
+    with pytest.raises(ValueError, match="not a figure"):
+        read(root, runs_folder, bench="load")
 
 
 def test_missing_report_fails(tmp_path):
