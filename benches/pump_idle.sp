@@ -48,9 +48,10 @@ cwl5 wl5 vss {cwl}
 cwl6 wl6 vss {cwl}
 cwl7 wl7 vss {cwl}
 
-* the run stops 1 ns after the third burst starts; 20 us bounds a pump that never starts or never stops,
-* and benches/pump_idle.py then prints failing figures. Steps between bursts are at most 5 ns.
-.tran 50p 20u 0 5n
+* the run stops 1 ns after the third burst starts; 40 us bounds a pump that never starts or never stops,
+* and benches/pump_idle.py then prints failing figures. At ss, 3.6 V and -40 C VPP droops slowly and 20 us
+* held no whole cycle (doc/vpp_pump.rst, Crossings). Steps between bursts are at most 5 ns.
+.tran 50p 40u 0 5n
 
 * quit keeps batch mode from running twice
 .control

@@ -34,9 +34,9 @@ vforce force vss pwl(0 4.98 0.5u 4.98 7.25u 5.16 14u 4.98)
 vhold hold vss pwl(0 1 {t1-0.5n} 1 {t1} 0)
 sforce vpp force hold vss sforce
 
-* the bursts run for 4.5 us after t1: at commit 3faf2f1 the fifth burst started by 2.2 us after t1 at
-* every corner on both forms, and its crossing came within 0.3 us of its start (doc/budget.rst, Regulator
-* loop, shorter form); benches/reg_loop.py prints failing figures when fewer than four bursts are whole
+* the bursts run for 4.5 us after t1: at commit 3faf2f1 PUMP_ON rose for the fifth time 1.36 to 2.17 us
+* after t1 and for the seventh by 3.24 us, at every corner of both forms (doc/budget.rst, Regulator loop,
+* shorter form); benches/reg_loop.py prints failing figures when fewer than four bursts are whole
 
 * a word line toggled every 100 ns from t1 + 50 ns, its fall 20 ns after its rise, each charge drawn as a
 * triangle 4 ns wide. ngspice takes a pulse width of 0 as the whole run, so the top is 1 ps wide.

@@ -166,12 +166,122 @@ time, and 53.6 s with ``pump_join`` taken out and Q2 and Q2B tied to P2 and
 P2B, although the cell has no more devices or capacitors than ``pump_osc``.
 Of the 116.8 s, the ramp before the bursts takes 12.5 s.
 
+Regulator loop, shorter form
+----------------------------
+
+From commit b5cbb9a ``reg_loop``'s bursts run for 4.5 us after the ramp in
+place of 9 us, and CI runs only its first form. In the runs of the longer
+form at commit 3faf2f1 (``signoff run signoff/posboost.toml``, both forms
+at every corner they ran at) PUMP_ON rose for the fifth time 1.36 to 2.17
+us after the ramp and for the seventh 2.11 to 3.24 us after it. With the
+shorter form VPP's peak, the burst's ripple and VPP's least value came out
+the same to the last digit printed in all nine runs, since the first four
+bursts are the same. The ramp before the bursts stays as it was,
+because its slope sets the trip levels that the bursts are read against.
+The second form's bounds, VPP's peak, the burst's ripple and VPP's least
+value under the 300 mV of supply noise at the three 3.0 V corners, are held
+from b5cbb9a on ``pump_load``'s noise window at every corner instead
+(``pump_load_noise_ripple``, ``pump_load_noise_least`` and the
+specification's ``vpp_noise_max``), on the whole block with its word-line
+drivers. The noise window holds three to five starts of the pump where the
+second form held four whole bursts, and at ff_3v0 the pump runs without a
+stop through it (``doc/vpp_pump.rst``). ``signoff sim signoff/posboost.toml
+reg_loop --at noise=0.3`` still runs the second form outside CI.
+
+.. list-table:: reg_loop, time per run in seconds, eight runs side by side on the 8-core machine
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - run
+     - 9 us (3faf2f1)
+     - 4.5 us (b5cbb9a)
+   * - tt_3v0
+     - 244
+     - 112
+   * - tt_3v6
+     - 148
+     - 83
+   * - ss_3v0
+     - 210
+     - 113
+   * - ss_3v6
+     - 143
+     - 55
+   * - ff_3v0
+     - 312
+     - 139
+   * - ff_3v6
+     - 139
+     - 83
+   * - tt_3v0, noise
+     - 271
+     - 120
+   * - ss_3v0, noise
+     - 199
+     - 114
+   * - ff_3v0, noise
+     - 279
+     - 151
+
+The times run from each run's deck to its post script's log in
+``build/signoff/posboost/spec/reg_loop/``, in two runs of ``signoff run
+signoff/posboost.toml`` on the same machine on 2026-12-26, the first on the
+files of commit 3faf2f1 and the second on a working tree with the deck
+and post script of commit b5cbb9a and the second form's rows still in the
+configuration. The nine runs took 32.4 run-minutes and 16.2, and the six
+of the first form take 11.7.
+
 The ``join`` bench is one transient of 1.2 us of ``pump_join`` alone. Its
 rows run it at the six corners; at tt_3v0 it took 32.6 s of user time under
 ``/usr/bin/time``, so the six take about 3.3 CPU-minutes. ``pump_start`` on
 the block with ``pump_join`` took 9 min 9 s of user time for its six corners
 side by side, with other runs sharing the cores, against 5.2 CPU-minutes
 measured one corner at a time at commit 229f3e4.
+
+Load and idle
+-------------
+
+``pump_load`` is one transient of 3 us of the whole extracted ``vpp_pump``,
+from VPP held at 5.1 V, with a word line toggled every 100 ns and the supply
+noise in its last 1.5 us, at the six corners. ``pump_idle`` is one transient
+of the same block with no word line toggled, from a ramp of VPP down to the
+lower trip to the third start of the pump, 2 to 8 us, with at most 5 ns a
+step between bursts. Both are command benches, and ``tests/test_pump_load.py``
+reads the tt_3v6 run of the first and the tt_3v0 run of the second.
+
+.. list-table:: Time per run in seconds, side by side on the 8-core machine
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - corner
+     - pump_load
+     - pump_idle
+   * - tt_3v0
+     - 182
+     - 30
+   * - tt_3v6
+     - 95
+     - 33
+   * - ss_3v0
+     - 152
+     - 27
+   * - ss_3v6
+     - 94
+     - 52
+   * - ff_3v0
+     - 333
+     - 34
+   * - ff_3v6
+     - 125
+     - 48
+
+The times of ``pump_load`` run from each run's header to its command's log
+in ``signoff run signoff/posboost.toml`` on the files of commit b5cbb9a, with
+eight runs side by side; those of ``pump_idle`` in ``signoff sim
+signoff/posboost.toml pump_idle`` on the same files, six side by side. The
+six runs of ``pump_load`` take 16.4 run-minutes, against the architecture's
+ceiling of 9 CPU-minutes, and ``pump_idle`` 3.7 against 3. ff_3v0 is the
+slowest, as in ``reg_loop``; ngspice's steps were not counted per corner.
 
 Word-line drivers
 -----------------

@@ -42,15 +42,20 @@ part is named and stands in ``signoff/pending`` until it lands.
        holds against the refined hand figures. ``reg_loop`` measures the
        loop over four bursts: 29.6 ns at ff_3v6 and 3 to 11 edges after the
        crossing (commit 8de5183), so ``pump_reg_loop_delay`` and ``pump_reg_loop_edges``
-       stand pending with three attempts (R23). ``vpp_ripple`` at ff_3v6 and
-       the loop-delay figure of ``pump_load`` (not built yet).
+       stand pending with three attempts (R23). ``pump_load`` on the whole
+       block meets ``vpp_ripple`` at every corner, 0.090 V at ff_3v6 and
+       0.091 V at most (tt_3v6), and prints ``stop_delay_ns``, 0.06 ns at
+       ff_3v6, from the comparator's decision to the last plate edge; the
+       comparator's own delay is in ``reg_loop``'s figure, not in it
+       (``doc/vpp_pump.rst``, Under load and supply noise).
    * - R4
      - A non-overlap gap drains VPP into the flying nodes
      - ``pump_clk`` drives the two plates of a doubler from matched chains
        tied by a cross-coupled pair, so they cross together near mid-rail.
      - ``pump_clk_both_low`` in the ``osc`` bench (the higher plate stays at
-       0.40 VDD or more). The edge-dip figure of ``pump_load`` at ff_3v6 and
-       ``vpp_noise_min`` at ss_3v0 (not built yet).
+       0.40 VDD or more). ``pump_load``'s edge dip at a burst's first edges is
+       0.84 mV at ff_3v6, and ``vpp_noise_min`` is met at ss_3v0 with
+       5.010 V, the least over the corners.
    * - R5
      - A smooth Verilog-A model misses the ripple
      - A charge-packet model with the measured loop delay, the edge in
@@ -58,15 +63,19 @@ part is named and stands in ``signoff/pending`` until it lands.
        ``pump_load`` is a command bench, because only those get the corner's
        process.
      - ``model_vpp_error`` and ``model_ripple_error`` at every corner, with
-       the Verilog-A model and ``pump_load`` (not built yet).
+       the Verilog-A model beside ``pump_load``. ``pump_load`` is built as a
+       command bench and prints the extracted pump's figures; the model is
+       not written yet, and both rows stand pending.
    * - R6
      - CI budget overran 60 minutes
      - The pump benches are split into start-up, load and idle, the load
        bench starts from a regulated state, and the Monte Carlo runs at one
        typical corner. The budget is 52 minutes, and a bench is shortened
        when the projection passes 50.
-     - ``doc/budget.rst``, filled in on each spec bench's first landing (not
-       built yet).
+     - ``doc/budget.rst``, filled in on each spec bench's first landing.
+       ``pump_load`` and ``pump_idle`` landed with ``reg_loop``'s shorter
+       form, bursts in 4.5 us and its noise form's bounds moved onto
+       ``pump_load``, at commit b5cbb9a.
    * - R7
      - The read-signal sizing left out the word-line kick
      - The hand model carries the kick term. Cs is sized on the '0' read at
@@ -224,8 +233,10 @@ The first extracted ``wl_drivers`` raised one more finding.
        rise drops 16 pF by about 12 mV, not 5.9 mV, and a word line toggled
        every 100 ns draws 3.4 uA.
      - ``wl_oxide`` at every corner, and ``tests/test_wl_drive.py``. The
-       pump's side stands as ``open:vpp_pump:word_line_charge`` for the
-       regulator's bounds and ``pump_load``.
+       regulator's bounds take the measured charge, and ``pump_load`` drives
+       the extracted drivers themselves; the word line's load stays the hand
+       analysis's until the tile's word line is measured, and stands as
+       ``open:vpp_pump:word_line_charge``.
 
 First measurements
 ------------------
@@ -268,7 +279,10 @@ The first doubler's bench raised two more findings, R16 and R17.
        95% to 97% at 3.6 V. With the plate stage at L = 1 um (R30) it is
        0.044 pC at ff_3v0, 7.5 uA at 42.8 MHz.
      - The ``doubler`` bench and ``tests/test_doubler.py`` at tt_3v6.
-       ``vpp_load_min`` at ff_3v0 with ``pump_load`` (not built yet).
+       ``vpp_load_min`` at ff_3v0 with ``pump_load``: 5.022 V. At ff, 3.0 V
+       and 85 C the pump holds 4.8 V up to about 15.4 uA of steady load,
+       4.5 times the word lines' 3.4 uA (``make capacity``,
+       ``doc/vpp_pump.rst``, Capacity).
 
 The review of the clocks raised one more finding, R30.
 

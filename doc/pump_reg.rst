@@ -291,7 +291,9 @@ each trip. Then the source lets go at 4.98 V and EN rises. From then on a word
 line's charge is drawn from VPP every 100 ns, 0.2 pC as it rises and 0.15 pC
 as it falls 20 ns later, the largest that the extracted ``wl_drive`` draws at
 5.1 V. The load spreads the crossings over the phases of the plate edges. The
-run holds four whole bursts, and ``benches/reg_loop.py`` prints the worst of
+bursts run for 4.5 us from commit b5cbb9a, 9 us before it
+(``doc/budget.rst``, Regulator loop, shorter form). The run holds four whole
+bursts, and ``benches/reg_loop.py`` prints the worst of
 each figure over them: the plate edges after the tap's crossing of the upper
 level, the delay to the oscillator's stop, VPP's peak, the burst's
 peak-to-peak (its peak less the least VPP before the next crossing), VPP's
@@ -306,7 +308,12 @@ the bursts, with EN low, and while PUMP_ON is high. The second form of the
 bench rides a 300 mV p-p, 20 MHz square wave, centred on the corner's supply,
 on every supply from 14.5 us. It runs at the 3.0 V corners, where the pump's
 capacity is least. signoff sets the wave's height through each row's
-``at = { noise = ... }``, 0 for the first form and 0.3 V for the second.
+``at = { noise = ... }``. From commit b5cbb9a every row sets 0, and CI runs
+the first form only: ``pump_load``'s noise window holds the second form's
+bounds on the whole block at every corner (``doc/vpp_pump.rst``, Under load
+and supply noise), and ``signoff sim signoff/posboost.toml reg_loop --at
+noise=0.3`` runs the second form outside CI. Its tables below are from the
+runs before that commit.
 
 The ramp's ends lie 62 mV under the lowest lower trip (5.042 V, ss_3v0) and
 86 mV over the highest upper trip (5.074 V, ff_3v6) of the six corners, and

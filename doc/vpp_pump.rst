@@ -7,8 +7,8 @@ it in the 4.8 to 5.4 V window with a hysteretic regulator against VREF, and
 drives the eight word lines of the tile to VPP through level-shifting
 drivers. The second doubler runs only in long bursts (``pump_join``). This page
 is the block's reference: ports, sub-cells, floorplan,
-checks and the figures measured so far. The load, noise and idle benches
-(``pump_load``, ``pump_idle``) are not built yet.
+checks and the figures measured so far: start-up, VPP under the word lines'
+load and the supply noise, the pump's capacity and the idle current.
 
 Ports
 -----
@@ -297,6 +297,431 @@ schematic VPP reached VDD only at 1.08 to 1.37 us, after VDD's ramp had
 ended, so ``startup_us`` holds the rise from under VDD as well and is not
 compared with the estimate by a test; ``signoff run`` simulates it at every
 corner.
+
+Under load and supply noise
+---------------------------
+
+``pump_load`` is a command bench (``benches/command.py`` runs
+``benches/pump_load.sp`` under the corner's header and the extracted cells,
+and ``benches/pump_load.py`` reads the waves). Until 50 ns a source holds
+VPP at 5.1 V with EN low; then it lets go and EN rises. From 50 ns the
+address steps through the rows, one every 100 ns, and WLEN is high for 20 ns
+of each, so a word line rises every 100 ns through the extracted
+``wl_drivers`` into 10.62 fF, the load of ``wl_drive``. The load window runs
+from 0.3 to 1.5 us, and the noise window from 1.5 to 3 us, where a 300 mV
+p-p, 20 MHz square wave centred on the corner's supply rides on VDD while the
+word lines go on toggling. The place of the Verilog-A model's instance is
+marked in the deck; the model is not written yet, so ``model_vpp_error`` and
+``model_ripple_error`` stand pending.
+
+The table is from ``signoff run signoff/posboost.toml`` on the files of
+commit b5cbb9a.
+
+.. list-table:: pump_load, extracted; VPP in V
+   :header-rows: 1
+
+   * - corner
+     - load: least
+     - load: largest
+     - load: ripple
+     - noise: least
+     - noise: largest
+     - noise: ripple
+   * - tt_3v0
+     - 5.018
+     - 5.093
+     - 0.075
+     - 5.017
+     - 5.082
+     - 0.065
+   * - tt_3v6
+     - 5.037
+     - 5.128
+     - 0.091
+     - 5.040
+     - 5.130
+     - 0.089
+   * - ss_3v0
+     - 5.014
+     - 5.099
+     - 0.085
+     - 5.010
+     - 5.082
+     - 0.072
+   * - ss_3v6
+     - 5.040
+     - 5.119
+     - 0.079
+     - 5.032
+     - 5.125
+     - 0.093
+   * - ff_3v0
+     - 5.022
+     - 5.087
+     - 0.066
+     - 5.012
+     - 5.076
+     - 0.064
+   * - ff_3v6
+     - 5.041
+     - 5.131
+     - 0.090
+     - 5.040
+     - 5.133
+     - 0.093
+
+Every corner meets ``vpp_load_min`` (at least 4.8 V, 5.014 V at ss_3v0),
+``vpp_load_max`` (at most 5.4 V, 5.131 V at ff_3v6), ``vpp_ripple`` (at most
+0.15 V, 0.091 V at tt_3v6), ``vpp_noise_min`` (5.010 V at ss_3v0) and
+``vpp_noise_max`` (5.133 V at ff_3v6). The project's rows
+``pump_load_noise_ripple`` (at most 0.15 V) and ``pump_load_noise_least``
+(at least 4.8124 V) hold the noise window to the bounds of ``reg_loop``'s
+second form, which CI no longer runs (``doc/budget.rst``).
+
+At ff_3v0 under the noise PUMP_ON stays high through the whole noise window:
+the comparator's output hovers between 0.05 and 1.1 V, under its inverter's
+threshold, because the tap swings by about 5 mV at 20 MHz around the trip
+while the hysteresis at the tap is under 1 mV and the loop takes about 40 ns
+to decide at ff_3v0 (``reg_loop``), near the noise's period of 50 ns. The pump then runs without a stop, and VPP
+sits at 5.012 to 5.076 V where the pump's current meets the load's at the
+supply's low half; the doublers at ff_3v0 barely outrun the word lines there
+(Capacity, below). The other corners stop and start three to five times in
+the noise window.
+
+The budget's terms. ``pump_load.py`` prints the terms of the ripple budget
+from the load window: the comparator's span between its switching points
+(four times the tap at CMP's highest rise less at its lowest fall, which
+holds the lag of each trip as well as the hysteresis), the most plate edges
+from a rise of CMP to its next fall, the median rise of VPP per plate edge in
+a burst, the largest fall of VPP across a word line's rise while the pump is
+stopped, and the largest dip at the first two edges of a burst, where VPP's
+least value falls. The sum of hysteresis, edges times step, droop and dip
+stands against the ripple in ``tests/test_pump_load.py`` at tt_3v6, within
+25%.
+
+.. list-table:: The ripple budget's terms in the load window, mV
+   :header-rows: 1
+
+   * - corner
+     - hysteresis
+     - edges after the stop
+     - step per edge
+     - word-line droop
+     - edge dip
+     - sum
+     - ripple
+   * - tt_3v0
+     - 61.0
+     - 1
+     - 3.4
+     - 10.8
+     - 2.6
+     - 77.9
+     - 75.1
+   * - tt_3v6
+     - 77.2
+     - 0
+     - 21.9
+     - 11.7
+     - 0.6
+     - 89.5
+     - 91.1
+   * - ss_3v0
+     - 73.4
+     - 1
+     - 4.0
+     - 10.4
+     - 4.4
+     - 92.2
+     - 84.7
+   * - ss_3v6
+     - 76.4
+     - 1
+     - 18.7
+     - 10.3
+     - 4.9
+     - 110.4
+     - 79.4
+   * - ff_3v0
+     - 55.4
+     - 0
+     - 2.5
+     - 13.1
+     - 3.4
+     - 72.0
+     - 65.6
+   * - ff_3v6
+     - 58.0
+     - 1
+     - 21.8
+     - 13.1
+     - 0.8
+     - 93.7
+     - 89.9
+
+The comparator's span is 55 to 77 mV where ``reg_trip`` gives a static
+hysteresis of about 3 mV at VPP: most of it is the lag of the upper trip, the
+loop taking 30 to 101 ns from the tap's crossing to the stop (``reg_loop``'s
+``loop_delay_ns`` at the six corners). At 3.6 V the edges come before the decision, so at most
+one follows it, and the sum overstates the ripple by up to 39% at ss_3v6,
+where a 18.7 mV edge is counted whole. The dip at a burst's first edges is
+0.6 to 4.9 mV; the largest dip at any edge is 11 to 12.6 mV at the 3.0 V
+corners, at the second doubler's first edge when ``pump_join`` lets it in
+mid-burst, which raises VPP and does not set its least value.
+``stop_delay_ns``, from CMP's rise to the burst's last plate edge, is 0 to
+5.6 ns; it does not hold the comparator's own delay, which ``reg_loop``'s
+``loop_delay_ns`` does.
+
+Capacity
+--------
+
+The pump's capacity is shown at ff, 3.0 V and 85 C, where the step per edge
+is smallest (ff devices at 3.0 V, R17) and the heat slows the oscillator. ``make capacity`` writes a
+configuration with that corner (``benches/study.py``) and runs
+``benches/pump_capacity.sp``: the block from VPP = 5.1 V with no word line
+toggled and a steady load current from VPP, stepped over five values, with
+VPP read from 1 us to 2.5 us. The run was made on the files of commit
+b5cbb9a.
+
+.. list-table:: pump_capacity at ff, 3.0 V, 85 C, resistors and capacitors low
+   :header-rows: 1
+
+   * - load (uA)
+     - VPP's least (V)
+     - VPP's mean (V)
+     - share of time pumping
+   * - 4
+     - 5.007
+     - 5.012
+     - 1
+   * - 7
+     - 4.959
+     - 4.966
+     - 1
+   * - 10
+     - 4.909
+     - 4.915
+     - 1
+   * - 14
+     - 4.829
+     - 4.837
+     - 1
+   * - 20
+     - 4.703
+     - 4.712
+     - 1
+
+From 4 uA on the pump never stops and VPP sits where its current meets the
+load's, falling about 19 mV per uA. The largest load that holds
+``vpp_load_min`` (4.8 V) is about 15.4 uA, by interpolation between 14 and
+20 uA. The word lines draw 0.34 pC per pulse from VPP at 5.1 V
+(``doc/wl_driver.rst``), 3.4 uA at one pulse every 100 ns, so the margin is
+about 4.5, over the 2 that the architecture asks. The margin above the
+regulated level is thin: at 4 uA the pump holds only 5.01 V, under the lower
+trip, so at this crossing the pump runs without a stop under the word lines'
+load, as it does at ff_3v0 under the supply noise. The doublers were not
+grown, since the margin against the row is met.
+
+Idle current
+------------
+
+``pump_idle`` is a command bench on the extracted block with EN high and no
+row addressed. A source holds VPP at 5.1 V and then ramps it down at
+100 mV/us through a switch that opens on PUMP_ON's first rise, and latches
+of the bench stop the run at PUMP_ON's third rise (``stop when`` in the
+deck). The first burst starts on the ramp about 9 mV under the lower trip,
+so ``benches/pump_idle.py`` takes the cycle from the second rise to the
+third: one whole regulation burst and the droop back to the same trip, VPP
+within 0.01 mV of where it began. ``idd_ua`` is the mean current from VDD
+over that cycle. The table is from ``signoff sim signoff/posboost.toml
+pump_idle`` on the files of commit b5cbb9a.
+
+.. list-table:: pump_idle, extracted
+   :header-rows: 1
+
+   * - corner
+     - idle current (uA)
+     - cycle (us)
+     - burst (ns)
+     - plate edges
+     - stopped (uA)
+     - tail after the stop (pC)
+   * - tt_3v0
+     - 35.3
+     - 1.024
+     - 57.3
+     - 4
+     - 3.5
+     - 6.6
+   * - tt_3v6
+     - 15.1
+     - 2.770
+     - 31.1
+     - 2
+     - 3.8
+     - 7.5
+   * - ss_3v0
+     - 27.2
+     - 1.275
+     - 65.7
+     - 4
+     - 3.0
+     - 6.8
+   * - ss_3v6
+     - 13.4
+     - 2.764
+     - 30.2
+     - 2
+     - 3.0
+     - 7.8
+   * - ff_3v0
+     - 42.6
+     - 0.854
+     - 44.7
+     - 4
+     - 4.8
+     - 6.9
+   * - ff_3v6
+     - 13.1
+     - 3.113
+     - 17.2
+     - 2
+     - 4.8
+     - 8.5
+
+The stretch row ``idle_current`` (at most 30 uA) is met at 3.6 V and at
+ss_3v0 and missed at tt_3v0 and ff_3v0; it gates nothing and stands as
+``open:vpp_pump:idle_current``. With the pump stopped the block draws 3.0 to
+4.8 uA, nearly all of it the comparator (``reg_trip``'s ``icmp_ua``). The
+rest is the bursts: the oscillator, the clocks and ``pump_join`` draw about
+380 uA while they run, and after each stop the last edges and ``pump_join``'s
+clear take 6.6 to 8.5 pC more. VPP's own load, the divider and the leakage
+at VPP, droops it by 12.7 to 16.4 mV/us, so at 3.0 V, where a burst of four
+edges lifts VPP by only 10 to 18 mV, a burst comes every 0.85 to 1.27 us. In
+the run at tt_3v0 the block drew 7.5 uA and then 25.7 uA, as means over
+100 ns, in the 200 ns before each burst's start, against 3.75 uA before that,
+while the tap nears the lower trip with the pump still stopped; which devices
+draw it was not taken apart. The levers are a larger hysteresis at 3.0 V,
+so that each burst's fixed cost (its start, the tail, ``pump_join``'s clear)
+is spread over more charge, and the clocks' own current.
+
+``tests/test_pump_load.py`` holds the idle current at tt_3v0 against the
+sub-cells' currents within 30%: the comparator and the divider from
+``reg_trip``, the oscillator, clocks and ``pump_join`` while running from
+``reg_loop`` for the share of the cycle that the burst takes, and the tail's
+charge over the cycle, which no sub-cell's bench prints: 31.8 uA against
+35.3 uA.
+
+Crossings
+---------
+
+``make pump-crossings`` ran ``pump_load`` and ``pump_idle`` once outside CI
+at the crossings of the range, on the files of commit b5cbb9a: ss at -40 C
+and ff at 85 C at both supplies, sf and fs at 3.0 V and 27 C, ss_3v0 at 85 C
+with resistors and capacitors low, and ff_3v6 at -40 C with them high, with
+tt_3v0 and ss_3v0 beside them (``benches/study.py`` writes the
+configuration).
+
+.. list-table:: pump_load at the crossings, extracted; VPP in V
+   :header-rows: 1
+
+   * - crossing
+     - load: least / largest / ripple
+     - noise: least / largest / ripple
+     - starts in the noise window
+   * - ss_3v0, -40 C
+     - 5.040 / 5.087 / 0.047
+     - 5.036 / 5.129 / 0.093
+     - 3
+   * - ss_3v6, -40 C
+     - 5.059 / 5.131 / 0.071
+     - 5.052 / 5.135 / 0.084
+     - 3
+   * - ff_3v0, 85 C
+     - 4.986 / 5.029 / 0.043
+     - 4.949 / 5.044 / 0.095
+     - 0
+   * - ff_3v6, 85 C
+     - 5.022 / 5.121 / 0.099
+     - 5.016 / 5.114 / 0.098
+     - 5
+   * - sf_3v0
+     - 5.000 / 5.057 / 0.057
+     - 4.997 / 5.050 / 0.053
+     - 3
+   * - fs_3v0
+     - 5.033 / 5.089 / 0.056
+     - 5.021 / 5.094 / 0.073
+     - 2
+   * - ss_3v0, 85 C, RC low
+     - 5.004 / 5.066 / 0.063
+     - 4.993 / 5.079 / 0.087
+     - 1
+   * - ff_3v6, -40 C, RC high
+     - 5.049 / 5.129 / 0.079
+     - 5.046 / 5.139 / 0.092
+     - 3
+
+Every crossing meets the five VPP rows and the project's two noise rows:
+VPP's least is 4.949 V (ff_3v0 at 85 C, under the noise), its largest
+5.139 V, and the largest ripple 0.099 V (ff_3v6 at 85 C). At ff_3v0 and
+85 C the pump runs without a stop through both windows and VPP sits under
+the lower trip, at 4.95 to 5.04 V, as the capacity study foretells.
+
+.. list-table:: pump_idle at the crossings, extracted
+   :header-rows: 1
+
+   * - crossing
+     - idle current (uA)
+     - cycle (us)
+     - droop (mV/us)
+   * - ss_3v0, -40 C
+     - 16.1
+     - 1.309
+     - 5.7
+   * - ss_3v6, -40 C
+     - 5.6 (rerun with 40 us, below)
+     - 9.480
+     - 4.8
+   * - ff_3v0, 85 C
+     - 156.6
+     - 0.621
+     - 30.2
+   * - ff_3v6, 85 C
+     - 26.8
+     - 1.777
+     - 31.5
+   * - sf_3v0
+     - 19.5
+     - 1.771
+     - 7.7
+   * - fs_3v0
+     - 54.4
+     - 0.753
+     - 24.6
+   * - ss_3v0, 85 C, RC low
+     - 52.3
+     - 0.917
+     - 19.5
+   * - ff_3v6, -40 C, RC high
+     - 9.2
+     - 8.436
+     - -5.7
+
+At ff and 85 C the leakage at VPP doubles the droop, and at 3.0 V each burst
+runs 196 ns with 14 plate edges, so the idle current there is 157 uA, five
+times the stretch row. At ss_3v0 and -40 C the cycle did not close: VPP
+began it at 5.061 V and ended it at 5.053 V. At ff_3v6, -40 C with
+resistors and capacitors high VPP rose by 5.7 mV/us in the middle of the
+stop, and the cycle ran 8.4 us; what lifts it with the pump stopped was not
+taken apart. At ss_3v6 and -40 C the run ended at its bound of 20 us before
+the third start of the pump, and the bench printed its failing figure. The
+bound is now 40 us, which costs nothing at the six corners, where the run
+stops at the third start within 7.1 us. Rerun at that crossing with the
+bound of 40 us (``signoff sim build/crossings/crossings.toml pump_idle
+--corner ss_3v6_m40c``, on the files of the commit that raised the bound),
+the cycle ran 9.48 us with VPP drooping 4.8 mV/us, and the idle current was
+5.6 uA.
 
 Checks and faults
 -----------------

@@ -32,6 +32,8 @@ The tests that hold a bench's figures against a hand calculation read signoff's 
 
 `make check-rings` runs `python3 -m posboost.checks.rings` on the GDS of every block in `BLOCKS` (`vpp_pump`). A block's top cell must hold, in its own shapes, one closed p-tap ring around every thick-oxide gate and n-well of the block, and every n-well holding a thick-oxide gate must hold a closed n-tap ring around them. The definitions are in the module's docstring.
 
+The benches are plain ngspice decks with a post script that reads their waves, and two command benches, `pump_load` and `pump_idle`, whose deck `benches/command.py` runs under the corner's header and the extracted cells that signoff gives it, because the Verilog-A model that will run beside `pump_load` needs the corner's process. `make capacity` and `make pump-crossings` run studies outside CI, the pump's capacity at ff, 3.0 V and 85 C and the two pump benches at the crossings of the range, from configurations that `benches/study.py` writes under `build/` (`doc/vpp_pump.rst`).
+
 `make hand` writes `doc/hand_analysis.rst` from `posboost/analysis/`. The page names the commit of its sources, so commit them first and the page after.
 
 ## Repository
@@ -40,7 +42,7 @@ The tests that hold a bench's figures against a hand calculation read signoff's 
 |---|---|
 | `posboost/` | the library: technology rules, primitives, the hand analysis (`posboost/analysis/`) and the ring check (`posboost/checks/`), and later the views |
 | `cells/NAME/` | `NAME.sch`, `NAME.sym` and `layout.py` of each cell |
-| `benches/` | testbenches |
+| `benches/` | testbenches: decks, their post scripts, and `command.py` and `study.py` |
 | `signoff/` | `posboost.toml`, the locked `posboost.limits.toml`, and `pending` |
 | `doc/` | reference manual pages |
 | `tests/` | pytest files, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for fault patches |
