@@ -436,6 +436,13 @@ faults checks.
      - 1 min 52 s
      - 2347
      - 454
+   * - 3339b7a
+     - nothing
+     - 43 min 12 s
+     - 77.2
+     - 1 min 58 s
+     - 2040
+     - 402
 
 Runs on different days or beside other work are not comparable with one
 another. The runs of 502b089 and 326c3f5 with others beside them ran at the
@@ -456,26 +463,41 @@ In that idle run the spec checks' 78 run-minutes were ``reg_loop`` 27.3,
 ``pump_start`` 17.3, ``osc`` 6.7, ``osc_cross`` 6.4, ``reg_trip`` 5.8,
 ``doubler`` 5.2, ``wl_drive`` 4.7 and ``join`` 4.3.
 
-The lines still to come take the architecture's ceilings, in CPU-minutes
-at the slowest corner, and half of each on two cores: ``pump_load`` 9
-(six runs of 1.5) and ``pump_idle`` 3, ``write`` 3, ``sense`` 6.9 (46 runs
-of 0.15), ``pattern`` 9 and ``retention`` 1.2, 16 minutes on two cores.
-The three faults still to come take the measured 65 s a fault of 5ecbc15
-for the rebuild and check, and the rows that two of them run again,
+The run of 3339b7a, on an idle machine on 2026-12-26, is the first with
+``pump_load`` and ``pump_idle`` and with ``reg_loop``'s shorter form. Its
+spec checks' 67.1 run-minutes were ``pump_start`` 16.0, ``pump_load`` 13.6,
+``reg_loop`` 7.0, ``osc`` 5.6, ``osc_cross`` 5.5, ``reg_trip`` 5.0,
+``doubler`` 4.4, ``wl_drive`` 3.8, ``join`` 3.7 and ``pump_idle`` 2.7, so
+the two new benches took 16.3 run-minutes, and ``reg_loop`` 7.0 against
+27.3 in the idle run of 326c3f5, on a day when the machine ran somewhat
+slower. The faults took 402 s against 259 s at 5ecbc15, so the machine ran
+about 1.55 times slower than on the day of 5ecbc15, and the run stands for
+about 28 minutes at that speed.
+
+Before it, at 326c3f5, the lines still to come took the architecture's
+ceilings, 16 minutes on two cores with ``pump_load`` (9 CPU-minutes) and
+``pump_idle`` (3), and CI came to about 54 minutes at the speed of 5ecbc15,
+over the 50-minute mark, so ``reg_loop`` got its shorter form before the
+two benches landed.
+
+The lines still to come take the architecture's ceilings, in CPU-minutes at
+the slowest corner, and half of each on two cores: ``write`` 3, ``sense``
+6.9 (46 runs of 0.15), ``pattern`` 9 and ``retention`` 1.2, 10 minutes on
+two cores. The three faults still to come take the measured 65 s a fault of
+5ecbc15 for the rebuild and check, and the rows that two of them run again,
 ``read_signal_corners`` (six runs of ``sense``) and ``stored_one`` (six of
 ``write``), about 5 minutes. drc, lvs and pex of the tile, the column and
 their cells take the architecture's 8 minutes for all cells less the 4 that
-the present cells take, and the new tests about 1 minute. With the idle run of 326c3f5
-at about 28 minutes on the day of 5ecbc15, CI comes to about 54 minutes,
-over the 50 minute mark. At the speed of 2026-12-26 the measured part
-alone is 49 minutes.
+the present cells take, and the new tests about 1 minute. With the run of
+3339b7a at about 28 minutes on the day of 5ecbc15, CI comes to about 48
+minutes, under the 50-minute mark by 2 minutes. At the speed of 2026-12-26
+the measured part alone is 43 minutes, and the same lines to come at that
+speed would bring it to about 74.
 
-``reg_loop`` therefore gets a shorter form next, before ``pump_load``
-lands: it takes a third of the spec checks, and its ramp before the bursts
-and the second form at the three 3.0 V corners are the parts to cut. Halving
-it brings the projection to about 50 minutes at the speed of 5ecbc15, so
-``pump_start``'s 7 us window, in which VPP enters the window by about
-3 us, is the one after it.
+``pump_load`` and ``pump_start`` now take half of the spec checks. Where a
+bench next needs a shorter form, ``pump_start``'s 7 us window, in which VPP
+enters the window by about 3 us, is the first candidate. The review fixed
+that length (R11), so it would need its own study.
 
 Hand analysis
 -------------

@@ -719,7 +719,7 @@ the third start of the pump, and the bench printed its failing figure. The
 bound is now 40 us, which costs nothing at the six corners, where the run
 stops at the third start within 7.1 us. Rerun at that crossing with the
 bound of 40 us (``signoff sim build/crossings/crossings.toml pump_idle
---corner ss_3v6_m40c``, on the files of the commit that raised the bound),
+--corner ss_3v6_m40c``, on the files of commit 3339b7a, which raised it),
 the cycle ran 9.48 us with VPP drooping 4.8 mV/us, and the idle current was
 5.6 uA.
 
