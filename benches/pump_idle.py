@@ -3,13 +3,13 @@ toggling.
 
 The cycle runs from PUMP_ON's second rise to its third, each where VPP has drooped to the lower trip under
 the pump's own load (benches/pump_idle.sp); the first burst, which starts on the bench's faster ramp, is
-left out. idd_ua is the
-mean current out of VDD's source over the cycle, by the trapezoid rule. Its parts are printed as well: the
-burst, from the cycle's first rise to PUMP_ON's fall; quiet_ua, the mean over the middle third of the
-stretch from that fall to the next rise, with the pump stopped and the comparator away from its trips; the
-charge drawn in the TAIL after the fall, while the last edges and pump_join's clear finish; VPP at
-both rises and its peak; and the droop's rate over the middle third. A run with fewer than three rises, or no fall between the last two, prints FAIL_UA, which fails the
-stretch row idle_current, and the whole run as the cycle.
+left out. idd_ua is the mean current out of VDD's source over the cycle, by the trapezoid rule. Its parts
+are printed as well: the burst, from the cycle's first rise to PUMP_ON's fall; quiet_ua, the mean over the middle third of the
+stretch from that fall to the next rise, with the pump stopped and the comparator away from its trips;
+tail_pc, the charge drawn in the TAIL after the fall, while the last edges and pump_join's clear finish;
+VPP at both rises and its peak; and the droop's rate over the middle third. A run with fewer than three
+rises, no fall between the last two, or a next start within the TAIL after that fall prints FAIL_UA,
+which fails the stretch row idle_current, and the whole run as the cycle.
 """
 
 import numpy as np
@@ -41,6 +41,8 @@ def cycle(waves, vdd):
     if not len(stops):
         return None
     stop = stops[0]
+    if stop + TAIL > end:
+        return None
     quiet_start, quiet_end = stop + (end - stop) / 3, stop + 2 * (end - stop) / 3
     plates = np.concatenate([crossings(time, waves[name], vdd / 2)[0] for name in ("v(xdut.clk1)", "v(xdut.clk2)")])
     span = (time >= start) & (time <= end)

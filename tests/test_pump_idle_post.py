@@ -56,6 +56,13 @@ def test_fewer_than_three_bursts_fail(tmp_path, bursts):
     assert "idd_ua = 999.0" in result.stdout
 
 
+def test_next_start_within_the_tail_fails(tmp_path):
+    # the third burst starts 100 ns after the second stops, inside the 150 ns tail
+    result = run(tmp_path, idle_waves([(100, 200), (1100, 1150), (1250, 1300)]))
+    assert result.returncode == 0, result.stderr
+    assert "idd_ua = 999.0" in result.stdout
+
+
 def test_missing_column_fails(tmp_path):
     waves = idle_waves([(100, 200), (1100, 1150), (2100, 2150)])
     waves["v(pump_on)"] = waves.pop("v(xdut.pump_on)")

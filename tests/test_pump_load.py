@@ -114,6 +114,12 @@ def test_ripple_off_by_two_fails(factor):
     assert ripple_misses(load_sample(ripple=0.07127 * factor))
 
 
+@pytest.mark.parametrize("factor, fails", [(1.24, False), (1.26, True), (0.76, False), (0.74, True)])
+def test_ripple_just_inside_and_past_the_tolerance(factor, fails):
+    _, terms = ripple_terms(load_sample())
+    assert bool(ripple_misses(load_sample(ripple=factor * sum(terms.values())))) == fails
+
+
 def test_ripple_with_edges_and_step_swapped_into_millivolts_fails():
     # an edge count read as the step and the step as a count of 35 edges
     assert ripple_misses(load_sample(edges=35, step=1))
@@ -152,6 +158,12 @@ def test_idle_sample_agrees():
 @pytest.mark.parametrize("factor", [0.5, 2])
 def test_idle_off_by_two_fails(factor):
     assert idle_misses(idle_sample(idd=34.922 * factor), trip_sample(), loop_sample())
+
+
+@pytest.mark.parametrize("factor, fails", [(1.29, False), (1.31, True), (0.71, False), (0.69, True)])
+def test_idle_just_inside_and_past_the_tolerance(factor, fails):
+    hand = sum(idle_terms(idle_sample(), trip_sample(), loop_sample()).values())
+    assert bool(idle_misses(idle_sample(idd=factor * hand), trip_sample(), loop_sample())) == fails
 
 
 def test_idle_with_burst_in_microseconds_fails():
