@@ -121,6 +121,19 @@ no run time, and the time of each corner was not taken apart. Together they
 now take about 6.2 CPU-minutes in ``signoff run``, and the extra runs in
 pytest took about 1 more until commit 326c3f5.
 
+Static hysteresis
+-----------------
+
+``reg_static`` is one transient of 1.9 ms of the extracted ``pump_reg`` alone,
+with VPP driven by PUMP_ON through an integrator and a largest step of
+0.5 us. Its rows run it at the six corners and over the 40 mismatch samples
+at each of tt_3v0 and tt_3v6, 86 runs, and ``tests/test_reg_static.py`` reads
+its tt_3v0 run and steps VPP once more on its netlist, which took 0.4 s.
+``signoff sim signoff/posboost.toml reg_static`` on the cells of commit
+30cfaf6 took 85 s of user time for the 86 runs with the runs side by side on
+8 cores, 1.4 CPU-minutes. VPP stops at the third edge of PUMP_ON, so the
+simulator's steps grow to their largest after it.
+
 Regulator loop with pump_join
 -----------------------------
 

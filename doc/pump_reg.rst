@@ -5,7 +5,8 @@ pump_reg
 tap, and a comparator compares the tap with VREF. Its output, with EN, is
 PUMP_ON, which is high while VPP is below the window and runs ``pump_osc``.
 The trips centre on 5.05 to 5.07 V over the corners, some 40 mV under
-4 x VREF, and the hysteresis is 3 to 4 mV.
+4 x VREF. The two trips coincide at DC: the comparator has no static
+hysteresis (Static hysteresis, below).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -129,9 +130,10 @@ centred the trips within 2 mV of 5.100 V in a schematic trial, but needed a
 0.42/4 sink, and the comparator then had to run on two tail devices to stay
 under 5 uA at ff_3v6, which made it 6% to 17% slower.
 
-The hysteresis is 3 to 4 mV at VPP. It comes from the output stage's and the
-gate's coupling back onto XA, not from a ratio of loads, so it barely moves
-with mismatch: 3.36 to 3.85 mV over the 80 samples below.
+The loads cancel, so they never latch, and the only path from the output back
+to XA is the capacitive coupling of the output stage and the gate. The 3 to
+4 mV of hysteresis that ``reg_trip`` prints is the comparator's delay on its
+5 mV/us ramp, not a static hysteresis.
 
 The current. With PUMP_ON high the tail alone flows, 2.6 to 4.2 uA; with
 PUMP_ON low MS adds its current, 3.0 to 4.8 uA.
@@ -279,6 +281,32 @@ before the lag, the measured droop and the present step were taken in, and
 a step of 22 to 26 mV, and the lag at ff_3v6 grew to 12.4 mV (5.2 to 7.7 mV
 at the other corners), so the upper trip's bound is now 5.3321 V and the
 hysteresis's 69.7 mV.
+
+Static hysteresis
+-----------------
+
+``reg_static`` measures the hysteresis with the comparator's delay taken
+out. VPP follows an integrator that PUMP_ON drives. It rises from 4.8 V at
+5 mV/us until PUMP_ON first falls, and then moves at 0.1 mV/us, down until
+PUMP_ON rises and up until it falls again, where VPP stops. The lower trip
+is VPP at that rise and the upper trip VPP at the second fall. On the slow
+ramp the comparator's delay adds about 0.15 mV to each trip, and the
+simulator's largest step of 0.5 us up to 0.05 mV.
+``tests/test_reg_static.py`` repeats the measurement at tt_3v0 with VPP
+stepped in 1 mV steps of 5 us, which settle, and holds each trip within
+2.5 mV and the hysteresis within 3 mV of the bench's.
+
+``pump_reg_hysteresis_static`` (the 80 mismatch samples of ``reg_trip``) and
+``pump_reg_hysteresis_static_corners`` ask for at least 10 mV at VPP. The
+static trips rise with VDD, by 16.2 to 17.7 mV at VPP from 3.0 to 3.6 V over
+the three processes, so the specification's 300 mV of supply noise moves
+them by up to 8.9 mV. A hysteresis above that keeps the noise alone from
+carrying the comparator from one trip to the other.
+
+The comparator misses both rows. Its static hysteresis is 0.06 to 0.12 mV
+at the six corners and 0.05 to 0.12 mV over the 80 samples
+(``signoff sim signoff/posboost.toml reg_static`` on the cells of commit
+30cfaf6), and both rows stand in ``signoff/pending``.
 
 Loop
 ----

@@ -459,8 +459,8 @@ stands against the ripple in ``tests/test_pump_load.py`` at tt_3v6, within
      - 93.7
      - 89.9
 
-The comparator's span is 55 to 77 mV where ``reg_trip`` gives a static
-hysteresis of about 3 mV at VPP: most of it is the lag of the upper trip, the
+The comparator's span is 55 to 77 mV where the comparator has no static
+hysteresis (``reg_static``, ``doc/pump_reg.rst``): most of it is the lag of the upper trip, the
 loop taking 30 to 101 ns from the tap's crossing to the stop (``reg_loop``'s
 ``loop_delay_ns`` at the six corners). At 3.6 V the edges come before the decision, so at most
 one follows it, and the sum overstates the ripple by up to 39% at ss_3v6,
