@@ -374,6 +374,10 @@ regulator loop's work item four more, R25 to R28.
      - No clocked decision was built; ``reg_trip`` runs ``pump_reg`` alone,
        and only ``reg_loop`` runs the extracted oscillator.
      - ``doc/budget.rst``
+   * - R46
+     - The comparator's trips coincide at DC: 0.05 to 0.12 mV (``reg_static``).
+     - None kept; three attempts missed the ripple or lengthened the loop.
+     - ``pump_reg_hysteresis_static``, out of reach.
 
 Ripple repair
 -------------

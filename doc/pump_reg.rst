@@ -303,10 +303,19 @@ the three processes, so the specification's 300 mV of supply noise moves
 them by up to 8.9 mV. A hysteresis above that keeps the noise alone from
 carrying the comparator from one trip to the other.
 
-The comparator misses both rows. Its static hysteresis is 0.06 to 0.12 mV
-at the six corners and 0.05 to 0.12 mV over the 80 samples
-(``signoff sim signoff/posboost.toml reg_static`` on the cells of commit
-30cfaf6), and both rows stand in ``signoff/pending``.
+The comparator misses both rows: its trips coincide at DC. Its static
+hysteresis is 0.06 to 0.12 mV at the six corners and 0.05 to 0.12 mV over
+the 80 samples (``signoff sim signoff/posboost.toml reg_static`` on the
+cells of commit 30cfaf6). Both rows stand in ``signoff/pending`` as out of
+reach, with three recorded attempts (``doc/attempts/pump_reg_hysteresis_static_1.rst``
+to ``_3.rst``). The ripple at 3.6 V, where three or four edges follow the
+crossing, leaves room for about 20 mV of hysteresis at VPP. A hysteresis of
+that size from a switched nvt finger spreads too widely with the finger's
+mismatch, and one from a small sink steered between XA and XB held 16 to
+23 mV but lengthened the loop's delay at ff_3v6 from 29.6 to 34.4 ns. In
+both the switch must be driven by the node that decides PUMP_ON, since a
+switch that turns on later leaves the comparator free to settle between
+its trips.
 
 Loop
 ----
