@@ -307,8 +307,8 @@ The comparator misses both rows: its trips coincide at DC. Its static
 hysteresis is 0.06 to 0.12 mV at the six corners and 0.05 to 0.12 mV over
 the 80 samples (``signoff sim signoff/posboost.toml reg_static`` on the
 cells of commit 30cfaf6). Both rows stand in ``signoff/pending`` as out of
-reach, with three recorded attempts (``doc/attempts/pump_reg_hysteresis_static_1.rst``
-to ``_3.rst``). The ripple at 3.6 V, where three or four edges follow the
+reach, with three recorded attempts
+(``doc/attempts/pump_reg_hysteresis_static_1.rst`` to ``_3.rst``). The ripple at 3.6 V, where three or four edges follow the
 crossing, leaves room for about 20 mV of hysteresis at VPP. A hysteresis of
 that size from a switched nvt finger spreads too widely with the finger's
 mismatch, and one from a small sink steered between XA and XB held 16 to

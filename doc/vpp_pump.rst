@@ -460,8 +460,8 @@ stands against the ripple in ``tests/test_pump_load.py`` at tt_3v6, within
      - 89.9
 
 The comparator's span is 55 to 77 mV where the comparator has no static
-hysteresis (``reg_static``, ``doc/pump_reg.rst``): most of it is the lag of the upper trip, the
-loop taking 30 to 101 ns from the tap's crossing to the stop (``reg_loop``'s
+hysteresis (``reg_static``, ``doc/pump_reg.rst``): most of it is the lag of
+the upper trip, the loop taking 30 to 101 ns from the tap's crossing to the stop (``reg_loop``'s
 ``loop_delay_ns`` at the six corners). At 3.6 V the edges come before the decision, so at most
 one follows it, and the sum overstates the ripple by up to 39% at ss_3v6,
 where a 18.7 mV edge is counted whole. The dip at a burst's first edges is
