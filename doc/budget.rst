@@ -456,6 +456,13 @@ faults checks.
      - 1 min 58 s
      - 2040
      - 402
+   * - fcb2d66
+     - nothing
+     - 29 min 56 s
+     - not taken
+     - 1 min 49 s
+     - 1411
+     - 250
 
 Runs on different days or beside other work are not comparable with one
 another. The runs of 502b089 and 326c3f5 with others beside them ran at the
@@ -487,6 +494,15 @@ slower. The faults took 402 s against 259 s at 5ecbc15, so the machine ran
 about 1.55 times slower than on the day of 5ecbc15, and the run stands for
 about 28 minutes at that speed.
 
+The run of fcb2d66, on an idle machine on 2026-12-26, is the first with
+``reg_static``. Its spec checks' 46.3 run-minutes were ``pump_start`` 9.3,
+``pump_load`` 6.9, ``reg_loop`` 5.3, ``osc`` 4.6, ``osc_cross`` 4.3,
+``reg_trip`` 4.0, ``wl_drive`` 3.2, ``join`` 2.9, ``doubler`` 2.6,
+``pump_idle`` 1.8 and ``reg_static`` 1.4, so the new bench adds about
+0.7 minutes on two cores. The faults took 250 s against 259 s at 5ecbc15,
+so the machine ran at about the speed of that day. Its CPU time was not
+taken.
+
 Before it, at 326c3f5, the lines still to come took the architecture's
 ceilings, 16 minutes on two cores with ``pump_load`` (9 CPU-minutes) and
 ``pump_idle`` (3), and CI came to about 54 minutes at the speed of 5ecbc15,
@@ -502,10 +518,11 @@ two cores. The three faults still to come take the measured 65 s a fault of
 ``write``), about 5 minutes. drc, lvs and pex of the tile, the column and
 their cells take the architecture's 8 minutes for all cells less the 4 that
 the present cells take, and the new tests about 1 minute. With the run of
-3339b7a at about 28 minutes on the day of 5ecbc15, CI comes to about 48
-minutes, under the 50-minute mark by 2 minutes. At the speed of 2026-12-26
-the measured part alone is 43 minutes, and the same lines to come at that
-speed would bring it to about 74.
+fcb2d66 at about 29 minutes on the day of 5ecbc15 (its faults took 0.97
+times as long), CI comes to about 49 minutes, under the 50-minute mark by
+1 minute. At the speed of the run of 3339b7a, 1.55 times slower, the
+measured part alone is about 45 minutes, and the same lines to come at that
+speed would bring it to about 76.
 
 ``pump_load`` and ``pump_start`` now take half of the spec checks. Where a
 bench next needs a shorter form, ``pump_start``'s 7 us window, in which VPP
