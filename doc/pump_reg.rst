@@ -147,7 +147,9 @@ are VPP at PUMP_ON's fall on the way up and its rise on the way down. After
 the slow ramp, VPP rises from 4.8 V at 4 mV/ns, the slew of VPP while pumping
 at 3.6 V, and the comparator's delay runs from the tap's pass through its
 level at the upper trip to CMP's rise (``benches/reg_trip.py``). The figures
-are from ``signoff sim signoff/posboost.toml reg_trip`` at commit 0f97f5c.
+are from ``signoff sim signoff/posboost.toml reg_trip`` at commit 0f97f5c. The
+hysteresis on the ramp is the comparator's delay at 5 mV/us, since the trips
+coincide at DC (Static hysteresis, below).
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +157,7 @@ are from ``signoff sim signoff/posboost.toml reg_trip`` at commit 0f97f5c.
    * - corner
      - upper trip (V)
      - lower trip (V)
-     - hysteresis (mV)
+     - hysteresis on the ramp (mV)
      - divider at 5.4 V (uA)
      - comparator, PUMP_ON high / low (uA)
      - delay on 4 mV/ns (ns)
@@ -235,7 +237,7 @@ commit 9968581, with the samples at tt_3v6 added) and for the finger rows:
      - 4.944 to 5.103, sigma 0.033
      - 4.963 to 5.117, sigma 0.033
      - at least 4.8124
-   * - hysteresis (mV)
+   * - hysteresis on the ramp (mV)
      - 3.8 to 89.4, sigma 20.8
      - 4.1 to 103.3, sigma 23.1
      - 3.36 to 3.75, sigma 0.09
