@@ -17,7 +17,7 @@ def trips(waves, vdd):
     time, vpp, pump_on = (waves[name] for name in COLUMNS)
     if pump_on[0] < vdd / 2:
         return None, None, 0
-    edges, rising, _ = crossings(time, pump_on, vdd / 2)
+    edges = crossings(time, pump_on, vdd / 2)[0]
     lower = upper = None
     if len(edges) > 1:
         lower = float(np.interp(edges[1], time, vpp))

@@ -82,9 +82,8 @@ def test_missing_file_fails(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     waves = follow()
-    posts.write(tmp_path, "reg_static.txt", {"time": waves["time"], "v(vpp)": waves["v(vpp)"],
-                                             "v(cmp)": waves["v(pump_on)"]}, "time v(vpp) v(cmp)")
-    result = posts.run("reg_static.py", tmp_path, VDD)
+    waves["v(cmp)"] = waves.pop("v(pump_on)")
+    result = run(tmp_path, waves, header="time v(vpp) v(cmp)")
     assert result.returncode != 0
     assert "no column v(pump_on)" in result.stderr
 
@@ -100,7 +99,6 @@ def test_garbled_value_fails(tmp_path):
 
 
 def test_missing_supply_fails(tmp_path):
-    posts.write(tmp_path, "reg_static.txt", follow(), HEADER)
-    result = posts.run("reg_static.py", tmp_path, None)
+    result = run(tmp_path, follow(), vdd=None)
     assert result.returncode != 0
     assert "SIGNOFF_VDD" in result.stderr
